@@ -1,0 +1,61 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
+PYTHON := .venv/bin/python
+CONFIG := signoff/nougat_column.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CODE ?= 0000
+SEEDS ?= 20
+
+STIMULUS := bench/column_stimulus.inc bench/mismatch_stimulus.inc
+
+.PHONY: all venv stimulus sim-typ corners mismatch test layout model-fit model-run datasheet clean
+
+all: stimulus
+
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+stimulus: $(STIMULUS)
+
+bench/%_stimulus.inc: measure/pattern.py measure/stimulus.py | $(PYTHON)
+	$(PYTHON) -m measure.stimulus $* > $@
+
+# CODE is checked before anything is built or run
+ifneq ($(filter sim-typ corners,$(MAKECMDGOALS)),)
+ifeq ($(shell [[ "$(CODE)" =~ ^[01]{4}$$ ]] && echo ok),)
+$(error CODE must be four binary digits such as 0000 or 1111, not '$(CODE)')
+endif
+endif
+code_number = $$((2\#$(CODE)))
+
+sim-typ: stimulus
+	signoff sim $(CONFIG) column --corner tt --at code=$(code_number)
+
+corners: stimulus
+	for corner in tt ss ff; do signoff sim $(CONFIG) column --corner $$corner --at code=$(code_number); done
+
+mismatch: stimulus
+	mkdir -p build/mismatch
+	for code in 0 15; do \
+	  signoff sim $(CONFIG) mismatch --samples $(SEEDS) --at code=$$code | tee build/mismatch/column_$$code.txt; \
+	  signoff sim $(CONFIG) offset --samples $(SEEDS) --at code=$$code | tee build/mismatch/offset_$$code.txt; \
+	done
+	$(PYTHON) -m measure.record build/mismatch > doc/mismatch_results.md
+	cat doc/mismatch_results.md
+
+test: stimulus
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config; done
+	@echo; echo "signoff/pending:"; cat signoff/pending
+
+layout model-fit model-run datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Figures of the nougat-column benches, computed from what the decks print."""

@@ -1,0 +1,64 @@
+"""Full-scale settling time and booster turn-on delay from the settle bench's waveform."""
+
+import numpy as np
+
+from measure.column import STEPS
+from measure.log import MeasureError, main, need, run_log
+from measure.wave import crossing, read_real
+
+BAND_LSB = 0.25
+FINAL_SHARE = 0.1
+ACTIVATION_FALL = 5e-9  # after the clock falls
+
+
+def settle_time(time, volts, start, stop, band):
+    """Time from start to the last exit from band around the mean of the window's last tenth."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 4:
+        raise MeasureError("the waveform has too few samples in the transfer phase")
+    time, volts = time[inside], volts[inside]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the waveform ends at {time[-1]:.4g} s, before the transfer phase ends at {stop:.4g} s")
+    if stop - start < 2 * ACTIVATION_FALL:
+        raise MeasureError("the transfer phase is too short to judge")
+    tail = time >= stop - FINAL_SHARE * (stop - start)
+    final = np.trapezoid(volts[tail], time[tail]) / (time[tail][-1] - time[tail][0])
+    error = np.abs(volts - final)
+    outside = np.nonzero(error > band)[0]
+    if not len(outside):
+        raise MeasureError("the output never leaves the final band, so no step was seen")
+    last = outside[-1]
+    if last == len(time) - 1:
+        return stop - start, final
+    side = final + band if volts[last] > final else final - band
+    return crossing(time, volts, last, side) - start, final
+
+
+def turn_on_delay(time, node, start):
+    """Time from start until the node has moved half of its largest excursion from its value at start."""
+    after = time >= start
+    if after.sum() < 4:
+        raise MeasureError("the booster node has too few samples after the activations fall")
+    time, node = time[after], node[after]
+    excursion = node - node[0]
+    peak = np.argmax(np.abs(excursion))
+    if abs(excursion[peak]) < 1e-3:
+        raise MeasureError("the booster node never moves, so the booster did not turn on")
+    half = excursion[peak] / 2
+    index = np.nonzero(np.abs(excursion[: peak + 1]) >= abs(half))[0][0]
+    return crossing(time, excursion, index - 1, half) - start if index else 0.0
+
+
+def compute(values):
+    folder = run_log().parent
+    time, (out, node) = read_real(folder / "settle_wave.txt", 2)
+    clock_fall = need(values, "clock_fall")
+    stop = time[-1]
+    band = BAND_LSB * (need(values, "supply_pin") - need(values, "ground_pin")) / STEPS
+    settle, final = settle_time(time, out, clock_fall, stop, band)
+    delay = turn_on_delay(time, node, clock_fall + ACTIVATION_FALL)
+    return {"settle_ns": settle * 1e9, "final_v": final, "booster_delay_ns": delay * 1e9}
+
+
+if __name__ == "__main__":
+    main(compute)

@@ -1,0 +1,80 @@
+# Design notes
+
+Each entry is a failure met while building the first cut: what failed, why, and what we changed.
+Figures come from transistor-level ngspice runs of block test decks, at the corner named.
+
+## Compute cell
+
+- **Write against a fast pull-up.** The write must flip a latch at sf and fs, where a slow access
+  NMOS meets a fast PMOS pull-up. We made the pull-ups weak (w=0.15u, l=0.5u) and the access
+  devices and write-driver pull-downs strong, so the access device has about 13 times the pull-up's
+  W/L. All eight skewed crossings (sf and fs, 1.08 and 1.32 V, -20 and 85 C) now write and read back
+  both values; the latch bench repeats them in CI.
+
+## Phase generator
+
+- **Reset gap short at ff.** The gap from PHI2 falling to PHI1 rising was 0.38 ns at ff, because the
+  pull-up of the third delay stage was too strong at l=0.5u. At l=1.5u the gap is 0.63 ns.
+- **Gaps against the delay at ss.** A gap's ss to ff ratio is about 2.07, so two 1 ns gaps in series
+  cost at least 4.5 ns at ss. With 3u x 3.15u delay caps the ff gaps are 1.11 and 1.08 ns and the
+  CLK-fall-to-PHI2 delay at ss is 4.92 ns.
+- **Resistor delay rejected.** An rppd RC delay spread more over the corners (ratio 2.2) than the
+  long-L inverters, because the resistor and the cap move the same way as the MOS.
+- **Temperature inversion (open).** The long-L delays are fastest at ff and -20 C and slowest at ss
+  and 85 C, outside the locked corners. There the gaps fall to 0.94 and 0.90 ns and the delay grows
+  to 5.49 ns. The phases still never overlap. A delay with less temperature dependence is needed;
+  until then this crossing is listed in signoff/pending.
+
+## Amplifier
+
+- **Gain short of 60 dB.** A plain NMOS mirror load gave 60.1 dB at tt and 58.6 dB at ff, because the
+  kit's NMOS keeps a gds/Id of 0.5 to 0.9 per volt even at l=4u. A cascoded mirror with a local
+  cascode bias gives 69 to 72 dB.
+- **Reset phase margin 56 degrees.** A nulling resistor near 1/gm2 (3 kohm) left the zero too close.
+  At 19 kohm the zero moves into the left half-plane, giving 74 degrees at tt and 65 at ff.
+- **Mirror cascode in triode at ff.** With a 36u driver the first-stage output sat at 0.28 V. A 12u
+  driver lifts it to 0.37 V at tt and 0.31 V at ff.
+- **Input pair too large for the column line.** A 24u x 1u pair put 90 fF on the column line, whose
+  budget for every gate, switch and wire is 150 fF. A 16u x 0.6u pair gives 33 fF and keeps the
+  offset budget.
+
+## Bias
+
+- **Reference cascode in triode at ff.** The IREF node sat at 0.17 V with an l=2u reference of W/L 2.
+  An l=4u reference of W/L 0.25 raises its Vgs.
+- **PMOS reference cascode in triode.** The VCASP diode was too narrow; it is now w=1.5u.
+- **Cascode levels that needed themselves.** A first plan made VCASN through cascoded copies that
+  needed VCASN, a loop that would want a start-up circuit. Both cascode levels now come from plain
+  copies of the IREF node.
+- **Unit currents depend on drain voltage.** A VBN unit carries 1.03 uA as a diode but 1.31 uA with its
+  drain at VDD/2. The booster's sinks are sized with this in mind.
+
+## Booster
+
+- **Legs leaked when hot.** With l=0.25u legs the settled booster current at ff, 85 C, was 18% of Is:
+  the legs conduct below threshold at the sinks' 50 mV triode voltage, helped by DIBL. Legs and
+  residual diodes at l=0.13u leak about six times less (the halo implants raise Vth at minimum
+  length), with 0.2u leg units.
+- **Narrowest legs leaked more.** 0.15u legs raised the worst mismatch sample at ff from 4.4 to 5.2%,
+  because leakage per width rises at narrow width. The legs stay at 0.2u.
+- **Narrow standing-current device swung with the corner.** A 0.2u device gave 21 nA at ss and 119 nA
+  at ff. A stack of wide l=1u devices tracks the bias much better.
+- **Boost too weak at ss.** With sinks at 0.75 of the DCS tail the residual current was a small
+  difference, which channel-length modulation shrank at ss. A 5 uA tail with sinks at 0.64 of it
+  fixed that.
+- **Boost fades during the slew.** The added current falls once the column line is within about
+  100 mV of VREF, so a booster sized for 3.5 uA held gave only 8.9 V/us. Leg gain 5 and sinks at
+  0.64 give about 8.8 uA held and 3.3 uA averaged over the slew, 15 V/us at tt.
+- **Cascode over the banks dropped.** An NMOS cascode over the leg banks lowered the worst leakage at
+  ff but starved the legs at ss (slew 11.2 to 7.6 V/us), so it was taken out.
+- **Standing current reaches only the mirror diode.** Current fed to a residual diode is swallowed by
+  that side's triode sink, so only the PMOS mirror diode is kept near threshold. Turn-on is 2.5 ns at
+  ss against a 10 ns budget.
+
+## Benches and tools
+
+- **ngspice names.** A parameter called `limit` stops ngspice with "Cannot compute substitute",
+  because `limit` is a built-in function. The benches use `limit_time` and `reset_time`.
+- **Measures.** `meas find v(a,b)` is not accepted, and `meas param` can't read a `.param`. The
+  benches measure each node on its own and take times from the waveforms.
+- **wrdata file names.** A control-loop variable in a file name needs braces (`slew_{$value}.txt`).
