@@ -35,16 +35,20 @@ endif
 code_number = $$((2\#$(CODE)))
 
 sim-typ: stimulus
-	signoff sim $(CONFIG) column --corner tt --at code=$(code_number)
+	signoff sim $(CONFIG) column --corner tt --at code=$(code_number) --out build/sim-typ
+	cat build/sim-typ/spec/column/*/post.log
 
 corners: stimulus
-	for corner in tt ss ff; do signoff sim $(CONFIG) column --corner $$corner --at code=$(code_number); done
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) column --corner $$corner --at code=$(code_number) --out build/corners/$$corner; \
+	  echo "corner $$corner, code $(CODE)"; cat build/corners/$$corner/spec/column/*/post.log; \
+	done
 
 mismatch: stimulus
-	mkdir -p build/mismatch
+	rm -rf build/mismatch
 	for code in 0 15; do \
-	  signoff sim $(CONFIG) mismatch --samples $(SEEDS) --at code=$$code | tee build/mismatch/column_$$code.txt; \
-	  signoff sim $(CONFIG) offset --samples $(SEEDS) --at code=$$code | tee build/mismatch/offset_$$code.txt; \
+	  signoff sim $(CONFIG) mismatch --corner tt --samples $(SEEDS) --at code=$$code --out build/mismatch/column_$$code; \
+	  signoff sim $(CONFIG) offset --corner tt --samples $(SEEDS) --at code=$$code --out build/mismatch/offset_$$code; \
 	done
 	$(PYTHON) -m measure.record build/mismatch > doc/mismatch_results.md
 	cat doc/mismatch_results.md

@@ -12,21 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from measure.log import MeasureError, main, need, run_log
+from measure.wave import load_table
 
 DC_TOLERANCE = 0.010  # volts of column line against VREF
 
 
 def read_complex(path, columns):
     """Frequencies and complex vectors from an ngspice wrdata file of complex vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no wrdata file {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if table.shape[1] != 3 * columns or len(table) < 4:
-        raise MeasureError(f"{path}: expected {columns} complex vectors, found {table.shape[1]} columns")
+    table = load_table(path, columns, 3)
     frequency = table[:, 0]
     return frequency, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(columns)]
 

@@ -7,8 +7,8 @@ import numpy as np
 from measure.log import MeasureError
 
 
-def read_real(path, columns):
-    """Time and the real vectors of an ngspice wrdata file (a time column before each vector)."""
+def load_table(path, vectors, width):
+    """The numbers of an ngspice wrdata file that holds vectors of width columns each, scale included."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no wrdata file {path}")
@@ -16,8 +16,14 @@ def read_real(path, columns):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: {error}") from None
-    if table.shape[1] != 2 * columns or len(table) < 4:
-        raise MeasureError(f"{path}: expected {columns} vectors, found {table.shape[1]} columns")
+    if table.shape[1] != width * vectors or len(table) < 4:
+        raise MeasureError(f"{path}: expected {vectors} vectors, found {table.shape[1]} columns")
+    return table
+
+
+def read_real(path, columns):
+    """Time and the real vectors of an ngspice wrdata file (a time column before each vector)."""
+    table = load_table(path, columns, 2)
     time = table[:, 0]
     if not np.all(np.diff(time) >= 0):
         raise MeasureError(f"{path}: time does not rise")

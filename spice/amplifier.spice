@@ -1,10 +1,9 @@
 * two-stage Miller charge amplifier
 .subckt amplifier INP INN OUT TAIL VBP VBN VDD VSS
-* VBN is not used here; the port keeps the bias bus the same on every core block.
 
 * input stage
-* 2.7 units of VBP
-xtail TAIL VBP VDD VDD sg13_lv_pmos w=10.8u l=1u ng=3
+* five units of VBP, for loop bandwidth
+xtail TAIL VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=5
 * weak inversion, 10 um2 for offset
 xinp FIRST INP TAIL VDD sg13_lv_pmos w=16u l=0.6u ng=4
 * matches xinp
@@ -28,14 +27,22 @@ xcasp CASCODE VBP VDD VDD sg13_lv_pmos w=4u l=1u
 * sets mirror Vds near Vdsat
 xcasd CASCODE CASCODE VSS VSS sg13_lv_nmos w=0.6u l=4u
 
+* output stage bias
+* The load has its own line from VBN so that OUT, coupling through the load's gate-drain capacitance,
+* does not kick VBP and starve the tail.
+* eight VBN units, 8 uA
+xobias_sink OUTBIAS VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=8
+* eight VBP units
+xobias_diode OUTBIAS OUTBIAS VDD VDD sg13_lv_pmos w=32u l=1u ng=8
+
 * output stage
 * Vgs keeps xcasf saturated at ff
-xdrive OUT FIRST VSS VSS sg13_lv_nmos w=12u l=1u ng=3
-* 36 units for boosted slew at ss
-xload OUT VBP VDD VDD sg13_lv_pmos w=144u l=1u ng=36
+xdrive OUT FIRST VSS VSS sg13_lv_nmos w=28u l=1u ng=7
+* 88 uA, slews ahead of the boosted first stage
+xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=352u l=1u ng=88
 
 * Miller compensation
-* 0.39 pF, Is/Cc near 7 V/us
+* 0.39 pF, Is/Cc near 13 V/us
 xcc ZERO OUT cap_cmim w=16u l=16u
 * 19 kohm, zero near 20 MHz
 xrz FIRST ZERO VSS rppd w=0.5u l=36u

@@ -39,8 +39,7 @@ xmirror mirror mirror VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6 $ weak inversion, s
 xcopy TAIL mirror VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6 $ 1:1 copy of the mirror diode
 
 * standing current in the mirror diode
-* A stack of twelve wide devices gives about 13 nA and tracks the corners better than one narrow device;
-* more standing current speeds turn-on little and costs idle current at ff.
+* A stack of twelve wide devices gives about 13 nA and tracks the corners better than one narrow device.
 xstand0 mirror VBN stand1 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
 xstand1 stand1 VBN stand2 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
 xstand2 stand2 VBN stand3 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
@@ -53,5 +52,12 @@ xstand8 stand8 VBN stand9 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 o
 xstand9 stand9 VBN stand10 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
 xstand10 stand10 VBN stand11 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
 xstand11 stand11 VBN VSS VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
+
+* dead zone at the mirror
+* The bleed feeds about 80 nA into the mirror node, more than the standing current, so the legs'
+* subthreshold leakage when hot is never copied into TAIL. The mirror gate then idles near VDD and
+* turn-on takes about 1 ns longer; raising the sink ratio instead costs most of the rising slew.
+xbleed0 bleed1 VBP VDD VDD sg13_lv_pmos w=0.64u l=1u $ stack of two, 1/12 of a VBP unit
+xbleed1 mirror VBP bleed1 VDD sg13_lv_pmos w=0.64u l=1u $ stack of two, 1/12 of a VBP unit
 
 .ends booster

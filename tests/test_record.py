@@ -1,0 +1,32 @@
+import pytest
+
+from measure import record
+
+
+def sample(root, bench, name, text):
+    folder = root / "run" / "spec" / bench / name
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "post.log").write_text(text)
+
+
+def test_summary_with_a_failed_sample(tmp_path):
+    sample(tmp_path, "offset", "tt_code_15.0_sample_1", "offset_mv = 3\nbooster_idle_pct = 1\n")
+    sample(tmp_path, "offset", "tt_code_15.0_sample_2", "offset_mv = -1\nbooster_idle_pct = 1\n")
+    sample(tmp_path, "offset", "tt_code_15.0_sample_3", None)
+    found = record.samples(tmp_path, "offset")
+    assert found[("tt", 15, 1)]["offset_mv"] == 3
+    assert found[("tt", 15, 3)] is None
+    text = "\n".join(record.table("offset", "offset", found))
+    assert "| tt | 1111 | 3 | failed | failed |" in text
+    assert "2 samples, offset_mv mean 1, sigma 2.828, worst 3; 1 failed." in text
+
+
+def test_worst_keeps_its_sign():
+    found = {("tt", 0, 1): {"offset_mv": 1.0, "booster_idle_pct": 0}, ("tt", 0, 2): {"offset_mv": -4.0, "booster_idle_pct": 0}}
+    assert "worst -4" in "\n".join(record.table("offset", "offset", found))
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        record.main(["record", str(tmp_path / "absent")])
