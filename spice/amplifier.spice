@@ -2,8 +2,8 @@
 .subckt amplifier INP INN OUT TAIL VBP VBN VDD VSS
 
 * input stage
-* five units of VBP, for loop bandwidth
-xtail TAIL VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=5
+* 2.7 units of VBP, Is/Cc near 7 V/us
+xtail TAIL VBP VDD VDD sg13_lv_pmos w=10.8u l=1u ng=3
 * weak inversion, 10 um2 for offset
 xinp FIRST INP TAIL VDD sg13_lv_pmos w=16u l=0.6u ng=4
 * matches xinp
@@ -37,12 +37,12 @@ xobias_diode OUTBIAS OUTBIAS VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 
 * output stage
 * Vgs keeps xcasf saturated at ff
-xdrive OUT FIRST VSS VSS sg13_lv_nmos w=28u l=1u ng=7
-* 88 uA, slews ahead of the boosted first stage
-xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=352u l=1u ng=88
+xdrive OUT FIRST VSS VSS sg13_lv_nmos w=16u l=1u ng=4
+* 48 units, slews ahead of the boosted first stage
+xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=192u l=1u ng=48
 
 * Miller compensation
-* 0.39 pF, Is/Cc near 13 V/us
+* 0.39 pF, Is/Cc near 7 V/us
 xcc ZERO OUT cap_cmim w=16u l=16u
 * 19 kohm, zero near 20 MHz
 xrz FIRST ZERO VSS rppd w=0.5u l=36u
