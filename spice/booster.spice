@@ -38,25 +38,11 @@ xswitchn3 legn3 CODE3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=8 $ one finger a le
 xmirror mirror mirror VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6 $ weak inversion, saturated at 0.18 V at ss
 xcopy TAIL mirror VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6 $ 1:1 copy of the mirror diode
 
-* standing current in the mirror diode
-* A stack of twelve wide devices gives about 13 nA and tracks the corners better than one narrow device.
-xstand0 mirror VBN stand1 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand1 stand1 VBN stand2 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand2 stand2 VBN stand3 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand3 stand3 VBN stand4 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand4 stand4 VBN stand5 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand5 stand5 VBN stand6 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand6 stand6 VBN stand7 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand7 stand7 VBN stand8 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand8 stand8 VBN stand9 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand9 stand9 VBN stand10 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand10 stand10 VBN stand11 VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-xstand11 stand11 VBN VSS VSS sg13_lv_nmos w=0.3u l=1u $ stack of twelve, 1/80 of a VBN unit
-
 * dead zone at the mirror
-* The bleed feeds about 80 nA into the mirror node, more than the standing current, so the legs'
-* subthreshold leakage when hot is never copied into TAIL. The mirror gate then idles near VDD and
-* turn-on takes about 1 ns longer; raising the sink ratio instead costs most of the rising slew.
+* The bleed feeds about 80 nA into the mirror node, so leg current below that, the legs' subthreshold
+* leakage when hot among it, is never copied into TAIL. It stands in for a standing current in the
+* mirror diode, which would be copied into TAIL too. The mirror gate idles near VDD, and turn-on
+* still takes under 2 ns at every corner because the legs carry microamps once the DCS pair tips.
 xbleed0 bleed1 VBP VDD VDD sg13_lv_pmos w=0.64u l=1u $ stack of two, 1/12 of a VBP unit
 xbleed1 mirror VBP bleed1 VDD sg13_lv_pmos w=0.64u l=1u $ stack of two, 1/12 of a VBP unit
 

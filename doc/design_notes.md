@@ -38,6 +38,22 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   budget for every gate, switch and wire is 150 fF. A 16u x 0.6u pair gives 33 fF and keeps the
   offset budget.
 
+- **Slow tail and overshoot at code 1111.** Full-scale settling took 101 ns at tt and 118 ns at ff,
+  with 45 and 110 mV of overshoot. Two causes showed in the waveforms. The output stage's 144u load
+  sat on VBP, so the 0.6 V output step kicked VBP up by 18 mV through its gate-drain capacitance and
+  cut the tail current by a quarter for about 100 ns. And the boosted first stage slewed faster than
+  the class-A output stage, whose first-stage node collapsed to 0.11 V. The load now has its own
+  bias line (an eight-unit VBN sink into an eight-unit PMOS diode) and 48 units of current. Settling
+  is 44 ns at tt and 88 ns at ff.
+- **Tail current traded for power.** A first fix raised the tail to 5 units and the output stage to
+  88 units: 44 to 75 ns of settling but 202 uW at tt. With the tail back at 2.7 units (Is/Cc of
+  7 V/us, as budgeted) and the load at 48 units the column draws 128 uW and still settles within
+  88 ns at every corner, and the booster again does the work at code 1111.
+- **Nulling resistor fault not visible.** With the stronger output stage the right-half-plane zero of
+  Cc sits near 200 MHz. Without the 19 kohm resistor the phase margin is still 68 to 78 degrees at
+  tt, ss and ff, so the phase-margin row can't catch a missing resistor. The planted circuit fault is
+  the offset-cap polarity slip of the design review instead.
+
 ## Bias
 
 - **Reference cascode in triode at ff.** The IREF node sat at 0.17 V with an l=2u reference of W/L 2.
@@ -67,11 +83,24 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   0.64 give about 8.8 uA held and 3.3 uA averaged over the slew, 15 V/us at tt.
 - **Cascode over the banks dropped.** An NMOS cascode over the leg banks lowered the worst leakage at
   ff but starved the legs at ss (slew 11.2 to 7.6 V/us), so it was taken out.
+- **Idle current through the DCS pair's offset.** With 40 mismatch samples at ff and code 1111 the
+  settled booster current reached 5.8% of Is in 3 samples: the legs leak below threshold on the side
+  the DCS pair's offset favours, and the standing current (26 nA at ff) is copied into TAIL. Raising
+  the sinks to 3.6 units cut the idle current but dropped the rising slew at code 1111 from 16 to
+  9 V/us. A bleed of about 80 nA from VBP into the mirror node now absorbs any leg current below it,
+  so leakage is never copied into TAIL. The 40 samples at ff read 0.3 to 2.0%, and the mirror gate
+  idles near VDD, which costs about 1 ns of turn-on (1.3 ns at tt, 1.8 ns at ss).
 - **Standing current reaches only the mirror diode.** Current fed to a residual diode is swallowed by
   that side's triode sink, so only the PMOS mirror diode is kept near threshold. Turn-on is 2.5 ns at
   ss against a 10 ns budget.
 
 ## Benches and tools
+
+- **DC solution at ss and code 1111.** The whole column's operating point failed at ss with code 1111
+  (gmin and source stepping, then the transient fallback with "timestep too small"), while the core
+  alone, the column at code 0000 and the column without its cells all converged. A 1 Tohm shunt on
+  every node (`.option rshunt=1e12`, 1 pA per volt) lets the transient fallback finish; the whole-
+  column benches carry it.
 
 - **ngspice names.** A parameter called `limit` stops ngspice with "Cannot compute substitute",
   because `limit` is a built-in function. The benches use `limit_time` and `reset_time`.
