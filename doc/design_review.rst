@@ -20,8 +20,8 @@ are in the README.
      - Booster turn-on: a 1 uA DCS tail needs leg gain 10 to 25, and the leg and mirror gates then
        take 40 ns or more to move, so code 1111 settles in about 170 ns at ss.
      - serious
-     - DCS tail 5 uA in both codes, leg gain 5 with minimum-length legs, a standing current on the
-       mirror diode.
+     - DCS tail 5 uA in both codes, leg gain 5 with minimum-length legs. The standing current on the
+       mirror diode was replaced by an 80 nA dead zone (finding 5), since turn-on stays under 2 ns.
      - settle bench prints ``booster_delay_ns`` (a few ns at every corner); row settle_1111, signoff run.
    * - 2
      - Offset-cap polarity: an inverter from PHI2 lowers the Coff top plate at transfer, so count 0
@@ -45,7 +45,8 @@ are in the README.
        degrees.
      - serious
      - The offset and idle benches print the settled booster current over Is; a project row bounds
-       it at 5% over 40 mismatch samples at ff.
+       it at 5% over 40 mismatch samples at ff. A bleed into the mirror node keeps leg leakage below
+       80 nA from being copied into the tail.
      - rows booster_idle and current_ratio, signoff run.
    * - 6
      - Signed count error hides a -0.7 LSB miss behind +0.04 or fails an under-settled column.
