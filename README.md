@@ -35,7 +35,41 @@ range is 1.08 to 1.32 V and the temperature range -20 to 85 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistor-level ngspice runs of the schematic (no layout is drawn
+yet), made by `signoff run signoff/nougat_column.toml` on 2026-12-21 at the corners of the locked
+table: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32 V, 85 C, fast passives),
+both codes where the row asks. The CI corners carry no mismatch; the offset and booster rows draw 40
+fixed mismatch seeds.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Written MAC pattern decoded wrong, typical and every corner | 0 | 0 periods, 0 latches | all |
+| Worst count error, counts 0 to 16 | 0.5 LSB | 0.051 LSB (signed range +0.024 to +0.051) | ff, code 0000 |
+| Input offset, mean +/- 3 sigma, 40 seeds | +/-6 mV | -3.8 to +4.9 mV | tt |
+| Full-scale settling to 0.25 LSB, code 0000 | 400 ns | 122 ns | ss |
+| Full-scale settling to 0.25 LSB, code 1111 | 150 ns (100 stretch) | 88 ns | ff |
+| Settled supply current, code 1111 over 0000 | 1.10 | 1.0006 | ff |
+| Phase margin, booster idle, reset and transfer | 55 deg | 83 deg (crossover 7.8 MHz) | ff, transfer |
+| Average power, code 1111 at 2.5 MS/s | 300 uW | 128 uW | tt |
+| Slew steps over the 16 codes (stretch) | 30% | 164 to 560%, missed | tt, ss |
+| Model against transistors | 10% | not built yet | |
+
+Project rows, also from that run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Settled booster current over Is, 40 seeds | 5% | 1.4% | ff, code 1111 |
+| Full-scale settling, code 0000 and 1111, slow and hot | 400 / 150 ns | 137 / 77 ns | ss at 85 C |
+| Latch writes and AND read-backs at sf and fs, 1.08 and 1.32 V, -20 and 85 C | 0 | 0 | eight crossings |
+
+At tt the booster lifts the rising slew from 5.1 V/us at code 0000 to 21 V/us at code 1111 (slew
+bench). Full-scale settling takes 120, 122 and 115 ns at code 0000 and 44, 79 and 88 ns at code
+1111 at tt, ss and ff (settle bench). The rising
+slew climbs with every code but jumps between codes 1011 and 1100, so the stretch row on even steps
+is missed; the falling slew steps evenly (6.6 to 26 V/us). With mismatch, `make mismatch` found a
+worst count error of 0.14 LSB over 20 seeds a code at tt (doc/mismatch_results.md).
+
+The figures still open are listed, with their reasons, in `signoff/pending`.
 
 ## Getting started
 
