@@ -3,6 +3,7 @@ SHELL := bash
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 PYTHON := .venv/bin/python
+VENV := .venv/installed
 CONFIG := signoff/nougat_column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE ?= 0000
@@ -14,16 +15,16 @@ STIMULUS := bench/column_stimulus.inc bench/mismatch_stimulus.inc
 
 all: stimulus
 
-venv: $(PYTHON)
+venv: $(VENV)
 
-$(PYTHON): requirements.txt
+$(VENV): requirements.txt
 	python3 -m venv .venv
-	$(PYTHON) -m pip install --quiet -r requirements.txt
-	touch $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 stimulus: $(STIMULUS)
 
-bench/%_stimulus.inc: measure/pattern.py measure/stimulus.py | $(PYTHON)
+bench/%_stimulus.inc: measure/pattern.py measure/stimulus.py | $(VENV)
 	$(PYTHON) -m measure.stimulus $* > $@
 
 # CODE is checked before anything is built or run
@@ -53,7 +54,7 @@ mismatch: stimulus
 	$(PYTHON) -m measure.record build/mismatch > doc/mismatch_results.md
 	cat doc/mismatch_results.md
 
-test: stimulus
+test: stimulus $(VENV)
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config; done
 	@echo; echo "signoff/pending:"; cat signoff/pending
