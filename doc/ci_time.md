@@ -19,4 +19,9 @@ corner.
 
 ## Whole CI
 
-CI_TIME
+`bash .ci/run` on a clean clone, with an empty HOME and CI=true, on this machine's 8 cores
+(2026-12-21): 9 min 36 s in all, of which `make test` took 558 s and 57 CPU-minutes. The sign-off
+run took about 5 minutes for the rows and 4.5 minutes for the planted fault, which reruns the
+column bench at every corner and both codes. The longest single run is the column bench at ff and
+code 0000, about 5 minutes, so on 2 cores the same work should take about 30 minutes, inside the
+90-minute budget (estimated from the CPU time, not run).
