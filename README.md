@@ -44,7 +44,7 @@ fixed mismatch seeds.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Written MAC pattern decoded wrong, typical and every corner | 0 | 0 periods, 0 latches | all |
-| Worst count error, counts 0 to 16 | 0.5 LSB | 0.051 LSB (signed range +0.024 to +0.051) | ff, code 0000 |
+| Worst count error, counts 0 to 16 | 0.5 LSB | 0.051 LSB (signed, +0.038 to +0.051) | ff, code 0000 |
 | Input offset, mean +/- 3 sigma, 40 seeds | +/-6 mV | -3.8 to +4.9 mV | tt |
 | Full-scale settling to 0.25 LSB, code 0000 | 400 ns | 122 ns | ss |
 | Full-scale settling to 0.25 LSB, code 1111 | 150 ns (100 stretch) | 88 ns | ff |
@@ -64,9 +64,9 @@ Project rows, also from that run:
 
 At tt the booster lifts the rising slew from 5.1 V/us at code 0000 to 21 V/us at code 1111 (slew
 bench). Full-scale settling takes 120, 122 and 115 ns at code 0000 and 44, 79 and 88 ns at code
-1111 at tt, ss and ff (settle bench). The rising
-slew climbs with every code but jumps between codes 1011 and 1100, so the stretch row on even steps
-is missed; the falling slew steps evenly (6.6 to 26 V/us). With mismatch, `make mismatch` found a
+1111 at tt, ss and ff (settle bench). The rising slew climbs with every code but jumps between
+codes 1011 and 1100, so the stretch row on even steps is missed; the falling slew steps evenly
+(6.6 to 26 V/us). With mismatch, `make mismatch` found a
 worst count error of 0.14 LSB over 20 seeds a code at tt (doc/mismatch_results.md).
 
 The figures still open are listed, with their reasons, in `signoff/pending`.
@@ -99,7 +99,7 @@ line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is lis
 
 A CODE that is not four binary digits stops make before anything runs.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
@@ -107,7 +107,7 @@ A CODE that is not four binary digits stops make before anything runs.
 | bench/ | plain ngspice decks (column, settle, idle, loop, offset, slew, mismatch) and their shared sources |
 | measure/ | the Python measurements that turn what a deck prints into figures, and the latch crossing bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements; tests/cases/ holds the inputs the project writes |
+| tests/ | pytest tests of the measurements; tests/cases/ holds the inputs the project writes, tests/faults/ the planted fault |
 | doc/ | design notes, the design review table, CI time and mismatch results |
 
 The CI rows run without mismatch; the offset row and the project row on the booster's idle current

@@ -107,3 +107,5 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
 - **Measures.** `meas find v(a,b)` is not accepted, and `meas param` can't read a `.param`. The
   benches measure each node on its own and take times from the waveforms.
 - **wrdata file names.** A control-loop variable in a file name needs braces (`slew_{$value}.txt`).
+- **Venv stamp.** The Makefile first marked the venv as built by touching `.venv/bin/python`, a
+  link, so it touched the interpreter behind it. A stamp file `.venv/installed` marks it now.
