@@ -8,7 +8,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from measure.log import LINE
+from measure.log import MeasureError, read_values
 
 SAMPLE = re.compile(r"^(?P<corner>\w+)_code_(?P<code>[\d.]+)_sample_(?P<seed>\d+)$")
 FIGURES = {"mismatch": ["count_error_lsb", "error_min_lsb", "error_max_lsb", "wrong_counts"], "offset": ["offset_mv", "booster_idle_pct"]}
@@ -22,12 +22,10 @@ def samples(root, bench):
         if not match:
             continue
         key = (match["corner"], int(float(match["code"])), int(match["seed"]))
-        post = folder / "post.log"
-        values = {}
-        if post.is_file():
-            for line in post.read_text(errors="replace").splitlines():
-                if hit := LINE.match(line):
-                    values[hit[1]] = float(hit[2])
+        try:
+            values = read_values(folder / "post.log")
+        except MeasureError:
+            values = {}
         found[key] = values if all(name in values for name in FIGURES[bench]) else None
     return found
 

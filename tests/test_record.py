@@ -30,3 +30,8 @@ def test_worst_keeps_its_sign():
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         record.main(["record", str(tmp_path / "absent")])
+
+
+def test_failed_measure_counts_as_failed(tmp_path):
+    sample(tmp_path, "offset", "tt_code_0.0_sample_1", "offset_mv = failed\nbooster_idle_pct = 1\n")
+    assert record.samples(tmp_path, "offset")[("tt", 0, 1)] is None
