@@ -68,11 +68,9 @@ xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + d x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 + clk code0 code1 code2 code3 iref vref out vdd_pin vss_pin nougat_column
 
-.save v(out) i(vsupply) @n.xdut.xcore.xbooster.xcopy.nsg13_lv_pmos[ids] @n.xdut.xcore.xamplifier.xtail.nsg13_lv_pmos[ids]
+.save v(out) i(vsupply)
 .meas tran current_0000 avg i(vsupply) from={per-200n} to={per}
 .meas tran current_1111 avg i(vsupply) from={2*per-200n} to={2*per}
-.meas tran booster_1111 avg @n.xdut.xcore.xbooster.xcopy.nsg13_lv_pmos[ids] from={2*per-200n} to={2*per}
-.meas tran tail_1111 avg @n.xdut.xcore.xamplifier.xtail.nsg13_lv_pmos[ids] from={2*per-200n} to={2*per}
 .meas tran out_0000 find v(out) at={per-1n}
 .meas tran out_1111 find v(out) at={2*per-1n}
 .tran 0.2n {2*per} 0 0.5n

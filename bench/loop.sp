@@ -17,7 +17,7 @@ vphi1 phi1 0 {vdd*phase}
 vphi1_b phi1_b 0 {vdd*(1-phase)}
 vphi2 phi2 0 {vdd*(1-phase)}
 
-xcore iref vref col out_core code0 code1 code2 code3 vdd_pin vss_pin column_core
+xcore iref vref col out_core code0 code1 code2 code3 vdd_pin vdd_pin vdd_pin vss_pin column_core
 
 * break at the output: series voltage probe and shunt current probe
 vprobe out out_core dc 0 ac {1-inject}

@@ -13,12 +13,15 @@ rload out load 100
 cload load 0 1p
 
 * unity feedback, the inverting input on the output
-xdut iref vref out out code0 code1 code2 code3 vdd_pin vss_pin column_core
+* tail and booster currents read at their own supply pins
+vtail_sense vdd_pin vdd_tail 0
+vboost_sense vdd_pin vdd_boost 0
+xdut iref vref out out code0 code1 code2 code3 vdd_tail vdd_boost vdd_pin vss_pin column_core
 
-.save v(out) v(vref) @n.xdut.xbooster.xcopy.nsg13_lv_pmos[ids] @n.xdut.xamplifier.xtail.nsg13_lv_pmos[ids]
+.save v(out) v(vref) i(vtail_sense) i(vboost_sense)
 .meas tran out_volts avg v(out) from=1.5u to=2u
 .meas tran reference_volts avg v(vref) from=1.5u to=2u
-.meas tran booster_current avg @n.xdut.xbooster.xcopy.nsg13_lv_pmos[ids] from=1.5u to=2u
-.meas tran tail_current avg @n.xdut.xamplifier.xtail.nsg13_lv_pmos[ids] from=1.5u to=2u
+.meas tran booster_current avg i(vboost_sense) from=1.5u to=2u
+.meas tran tail_current avg i(vtail_sense) from=1.5u to=2u
 .tran 1n 2u
 .end

@@ -46,7 +46,7 @@ xcell_cap14 tops col cap_cmim w=4u l=4u
 xcell_cap15 tops col cap_cmim w=4u l=4u
 xwire_col col vss_pin cparasitic c=20f
 
-xcore iref vref col out code0 code1 code2 code3 vdd_pin vss_pin column_core
+xcore iref vref col out code0 code1 code2 code3 vdd_pin vdd_pin vdd_pin vss_pin column_core
 xfeedback col out vref phi1e phi1e_b phi1 phi1_b phi2 vdd_pin vss_pin feedback_network
 xwire_out out vss_pin cparasitic c=15f
 

@@ -1,9 +1,9 @@
 * two-stage Miller charge amplifier
-.subckt amplifier INP INN OUT TAIL VBP VBN VDD VSS
+.subckt amplifier INP INN OUT TAIL VBP VBN VDD_TAIL VDD VSS
 
 * input stage
 * 2.7 units of VBP, Is/Cc near 7 V/us
-xtail TAIL VBP VDD VDD sg13_lv_pmos w=10.8u l=1u ng=3
+xtail TAIL VBP VDD_TAIL VDD sg13_lv_pmos w=10.8u l=1u ng=3
 * weak inversion, 10 um2 for offset
 xinp FIRST INP TAIL VDD sg13_lv_pmos w=16u l=0.6u ng=4
 * matches xinp

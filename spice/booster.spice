@@ -1,5 +1,5 @@
 * slew booster: dynamic current source and switched parallel current subtractor
-.subckt booster INP INN TAIL CODE0 CODE1 CODE2 CODE3 VBP VBN VDD VSS
+.subckt booster INP INN TAIL CODE0 CODE1 CODE2 CODE3 VBP VBN VDD_BOOST VDD VSS
 
 * dynamic current source
 xtail common VBP VDD VDD sg13_lv_pmos w=20u l=1u ng=5 $ five VBP units, 5 uA
@@ -36,7 +36,7 @@ xswitchn3 legn3 CODE3 VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=8 $ one finger a le
 
 * mirror into the amplifier tail
 xmirror mirror mirror VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6 $ weak inversion, saturated at 0.18 V at ss
-xcopy TAIL mirror VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6 $ 1:1 copy of the mirror diode
+xcopy TAIL mirror VDD_BOOST VDD sg13_lv_pmos w=12u l=0.5u ng=6 $ 1:1 copy of the mirror diode
 
 * dead zone at the mirror
 * The bleed feeds about 80 nA into the mirror node, so leg current below that, the legs' subthreshold

@@ -36,7 +36,7 @@ xphase CLK phi1e phi1e_b phi1 phi1_b phi2 VDD VSS phase_generator
 xfeedback col OUT VREF phi1e phi1e_b phi1 phi1_b phi2 VDD VSS feedback_network
 
 * charge amplifier, booster and bias
-xcore IREF VREF col OUT CODE0 CODE1 CODE2 CODE3 VDD VSS column_core
+xcore IREF VREF col OUT CODE0 CODE1 CODE2 CODE3 VDD VDD VDD VSS column_core
 
 * estimated wire loads
 * The column line runs past all sixteen cells, about 120 um of Metal2 beside the cap array.
