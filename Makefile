@@ -8,10 +8,15 @@ CONFIG := signoff/nougat_column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE ?= 0000
 SEEDS ?= 20
+CORE_VIEW := $(shell grep -Eq '^layout *=' $(CONFIG) && echo "extracted layout" || echo schematic)
+
+# make crossings: corner, then the supply and temperature set against it (none for the passives' corners)
+CROSSING_CONFIG := bench/crossings.toml
+CROSSINGS := ss:1.32:-20 ff:1.08:85 ss:1.08:85 ff:1.32:-20 ssbcs:: ffwcs::
 
 STIMULUS := bench/column_stimulus.inc bench/mismatch_stimulus.inc
 
-.PHONY: all venv stimulus sim-typ corners mismatch test layout model-fit model-run datasheet clean
+.PHONY: all venv stimulus sim-typ corners mismatch crossings test layout model-fit model-run datasheet clean
 
 all: stimulus
 
@@ -47,19 +52,40 @@ corners: stimulus
 
 mismatch: stimulus
 	rm -rf build/mismatch
-	for code in 0 15; do \
-	  signoff sim $(CONFIG) mismatch --corner tt --samples $(SEEDS) --at code=$$code --out build/mismatch/column_$$code; \
-	  signoff sim $(CONFIG) offset --corner tt --samples $(SEEDS) --at code=$$code --out build/mismatch/offset_$$code; \
-	done
-	$(PYTHON) -m measure.record build/mismatch > doc/mismatch_results.md
+	signoff sim $(CONFIG) mismatch --corner tt,ss,ff --samples $(SEEDS) --out build/mismatch/column
+	signoff sim $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/mismatch/offset
+	signoff sim $(CONFIG) slew --corner tt --samples $(SEEDS) --out build/mismatch/slew
+	$(PYTHON) -m measure.record build/mismatch "$(CORE_VIEW)" > doc/mismatch_results.md
 	cat doc/mismatch_results.md
+
+crossings: stimulus
+	rm -rf build/crossings
+	for crossing in $(CROSSINGS); do \
+	  IFS=: read -r corner supply temperature <<< "$$crossing"; \
+	  conditions=""; [ -z "$$supply" ] || conditions="--at vdd=$$supply --at temp=$$temperature"; \
+	  folder=build/crossings/$$corner$${supply:+_$$supply}$${temperature:+_$$temperature}; \
+	  signoff sim $(CROSSING_CONFIG) settle loop --corner $$corner $$conditions --at code=0,15 --out $$folder/core; \
+	  signoff sim $(CROSSING_CONFIG) idle phases --corner $$corner $$conditions --out $$folder/blocks; \
+	  signoff sim $(CROSSING_CONFIG) offset --corner $$corner $$conditions --at code=15 --samples 8 --out $$folder/offset; \
+	done
+	$(PYTHON) -m measure.crossing_table build/crossings "$(CORE_VIEW)" > doc/crossings.md
+	cat doc/crossings.md
 
 test: stimulus $(VENV)
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config; done
 	@echo; echo "signoff/pending:"; cat signoff/pending
 
-layout model-fit model-run datasheet:
+# Magic leaves a failed script at its prompt, so it reads /dev/null and the GDS is checked.
+layout:
+	rm -f build/layout/column_core.gds
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  ../../layout/column_core.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/column_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	signoff run signoff/column_core.toml --only drc,lvs,pex
+
+model-fit model-run datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

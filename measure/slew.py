@@ -1,4 +1,10 @@
-"""Slew rate of the output at each code, and how evenly it steps from code to code."""
+"""Slew rate of the output at each code, and how evenly it steps from code to code.
+
+Every step opens with a kick that is the same at every code: the offset cap and the cells' top
+plates move the column line, and the output dips and rebounds within about 10 ns. The slope is
+therefore taken between 30% and 70% of the step, from the last crossing of 30% before the output
+first reaches 70%, which lies on the slewing segment at every code.
+"""
 
 import numpy as np
 
@@ -6,26 +12,34 @@ from measure.log import MeasureError, main, need, run_log
 from measure.wave import crossing, read_real
 
 CODES = 16
-LOW, HIGH = 0.2, 0.8  # share of the step between which the slope is taken
+LOW, HIGH = 0.3, 0.7  # share of the step between which the slope is taken
 
 
 def slew_rate(time, volts, start, stop):
-    """Mean slope between 20% and 80% of the step that starts at start, in V/s (signed)."""
+    """Mean slope of the slewing segment of the step that starts at start, in V/s (signed)."""
     window = (time >= start) & (time <= stop)
     if window.sum() < 4:
         raise MeasureError("too few samples in a step")
     time, volts = time[window], volts[window]
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("the step holds samples that are not numbers")
     before, after = volts[0], volts[-1]
     step = after - before
     if abs(step) < 1e-3:
         raise MeasureError("the output did not step")
     share = (volts - before) / step
-    first = np.nonzero(share >= LOW)[0][0]
-    last = np.nonzero(share >= HIGH)[0][0]
-    if first == 0 or last <= first:
+    reached = np.nonzero(share >= HIGH)[0]
+    if not len(reached) or reached[0] == 0:
         raise MeasureError("the step is faster than the samples")
-    low = crossing(time, share, first - 1, LOW)
-    high = crossing(time, share, last - 1, HIGH)
+    high_index = reached[0]
+    below = np.nonzero(share[:high_index] < LOW)[0]
+    if not len(below):
+        raise MeasureError("the step starts above 30% of itself")
+    low_index = below[-1]
+    if low_index + 1 >= high_index and share[low_index + 1] >= HIGH:
+        raise MeasureError("the step is faster than the samples")
+    low = crossing(time, share, low_index, LOW)
+    high = crossing(time, share, high_index - 1, HIGH)
     return (HIGH - LOW) * step / (high - low)
 
 
@@ -55,8 +69,12 @@ def compute(values):
         raise MeasureError("a step went the wrong way")
     figures = {f"slew_rise_{code}_vus": rate / 1e6 for code, rate in enumerate(rising)}
     figures |= {f"slew_fall_{code}_vus": rate / 1e6 for code, rate in enumerate(falling)}
-    figures["step_error_pct"] = step_error(rising)
-    figures["fall_boost_ratio"] = falling[-1] / falling[0]
+    figures["step_error_rise_pct"] = step_error(rising)
+    figures["step_error_fall_pct"] = step_error(falling)
+    figures["step_error_pct"] = max(figures["step_error_rise_pct"], figures["step_error_fall_pct"])
+    figures["boost_ratio_rise"] = rising[-1] / rising[0]
+    figures["boost_ratio_fall"] = falling[-1] / falling[0]
+    figures["boost_ratio"] = min(figures["boost_ratio_rise"], figures["boost_ratio_fall"])
     return figures
 
 

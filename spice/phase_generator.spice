@@ -27,7 +27,7 @@ XEBP PHI1E_B early_m VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives S1 gates and w
 * delay from PHI1E fall
 XD1P after_early PHI1E VDD VDD sg13_lv_pmos w=0.3u l=1u $ long L sets the slow rising edge
 XD1N after_early PHI1E VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ fast reset edge
-XD1C after_early VSS cap_cmim w=3u l=3.15u $ load sets the 1 ns gap at ff
+XD1C after_early VSS cap_cmim w=3u l=4.2u $ load sets the 1 ns gap at ff, 1.32 V, -20 C
 
 * PHI1 falls after the delayed PHI1E
 XFN1 late PHI1E_B late_stack VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair
@@ -48,7 +48,7 @@ XLBP PHI1_B late_t VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives S2 gates and wir
 * delay from PHI1 fall
 XD2P after_late PHI1 VDD VDD sg13_lv_pmos w=0.3u l=1u $ long L sets the slow rising edge
 XD2N after_late PHI1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ fast reset edge
-XD2C after_late VSS cap_cmim w=3u l=3.15u $ load sets the 1 ns gap at ff
+XD2C after_late VSS cap_cmim w=3u l=4.2u $ load sets the 1 ns gap at ff, 1.32 V, -20 C
 
 * PHI2
 XTN1 transfer_b after_late transfer_stack VSS sg13_lv_nmos w=0.6u l=0.13u $ series pair

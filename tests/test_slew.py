@@ -11,6 +11,21 @@ def ramp(rate, start=100e-9, step=0.5):
     return time, volts
 
 
+def kicked(rate, step=0.5, start=100e-9, kick=-0.2, rebound=0.25, fast=40e6):
+    """A step that first dips by kick (share of the step), rebounds at fast to rebound, then slews at rate."""
+    time = np.linspace(0, 1e-6, 100001)
+    share = np.zeros_like(time)
+    dip_end = start + 2e-9
+    rebound_end = dip_end + (rebound - kick) * abs(step) / fast
+    dipping = (time >= start) & (time < dip_end)
+    share[dipping] = kick * (time[dipping] - start) / 2e-9
+    rising = (time >= dip_end) & (time < rebound_end)
+    share[rising] = kick + (time[rising] - dip_end) * fast / abs(step)
+    slewing = time >= rebound_end
+    share[slewing] = np.minimum(1, rebound + (time[slewing] - rebound_end) * rate / abs(step))
+    return time, 0.35 + step * share
+
+
 @pytest.mark.parametrize("rate", [5e6, 10e6])
 def test_ramp_slope(rate):
     time, volts = ramp(rate)
@@ -20,6 +35,28 @@ def test_ramp_slope(rate):
 def test_falling_ramp_is_negative():
     time, volts = ramp(8e6, step=-0.5)
     assert slew.slew_rate(time, volts, 100e-9, 1e-6) == pytest.approx(-8e6, rel=0.01)
+
+
+@pytest.mark.parametrize("rate", [5e6, 20e6])
+@pytest.mark.parametrize("step", [0.5, -0.5])
+def test_kick_is_left_out(rate, step):
+    # the fast rebound at 40 V/us would read as 8 to 24 V/us over the whole 20 to 80%
+    time, volts = kicked(rate, step=step)
+    assert slew.slew_rate(time, volts, 100e-9, 1e-6) == pytest.approx(rate * np.sign(step), rel=0.01)
+
+
+def test_kick_that_crosses_30_percent_twice():
+    time, volts = kicked(5e6, kick=-0.2, rebound=0.25)
+    early = (time > 100e-9) & (time < 100.5e-9)
+    volts[early] = 0.35 + 0.5 * 0.35
+    assert slew.slew_rate(time, volts, 100e-9, 1e-6) == pytest.approx(5e6, rel=0.01)
+
+
+def test_garbled_step_fails():
+    time, volts = kicked(5e6)
+    volts[50000] = np.nan
+    with pytest.raises(MeasureError):
+        slew.slew_rate(time, volts, 100e-9, 1e-6)
 
 
 def test_linear_codes_have_no_step_error():
@@ -59,10 +96,44 @@ def test_missing_tail_fails():
 
 @pytest.mark.parametrize("low, high, ratio", [(-50e-6, -52e-6, 1.04), (-52e-6, -50e-6, 50 / 52)])
 def test_current_ratio_in_both_orders(low, high, ratio):
-    figures = idle.compute({"current_0000": low, "current_1111": high, "booster_1111": 10e-9, "tail_1111": 2.7e-6})
+    figures = idle.compute({"current_0000": low, "current_1111": high})
     assert figures["current_ratio"] == pytest.approx(ratio)
 
 
 def test_current_into_supply_fails():
     with pytest.raises(MeasureError):
-        idle.compute({"current_0000": 50e-6, "current_1111": -50e-6, "booster_1111": 0, "tail_1111": 2.7e-6})
+        idle.compute({"current_0000": 50e-6, "current_1111": -50e-6})
+
+
+def write_codes(folder, rising, falling):
+    """Slew files as the bench writes them: a rising step at 100 ns and a falling one at 600 ns."""
+    time = np.linspace(0, 1.1e-6, 11001)
+    for code, (up, down) in enumerate(zip(rising, falling)):
+        high = 0.35 + np.clip((time - 100e-9) * up, 0, 0.5)
+        volts = np.where(time < 600e-9, high, 0.85 - np.clip((time - 600e-9) * down, 0, 0.5))
+        np.savetxt(folder / f"slew_{code}.txt", np.column_stack([time, volts]))
+    return {"step_rise": 100e-9, "step_fall": 600e-9}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worse_direction_is_taken(tmp_path, monkeypatch, swap):
+    even = np.linspace(5e6, 20e6, 16)
+    uneven = even.copy()
+    uneven[8:] += 1e6  # the 0111 to 1000 step is twice the linear step of 1 V/us
+    weak = np.linspace(5e6, 12.5e6, 16)  # a boost of 2.5
+    rising, falling = (uneven, weak) if swap else (weak, uneven)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["slew"])
+    figures = slew.compute(write_codes(tmp_path, rising, falling))
+    assert figures["step_error_pct"] == pytest.approx((2e6 - 16e6 / 15) / (16e6 / 15) * 100, rel=0.02)
+    assert figures["boost_ratio"] == pytest.approx(2.5, rel=0.01)
+    assert figures["slew_rise_15_vus"] == pytest.approx(rising[-1] / 1e6, rel=0.01)
+
+
+def test_missing_code_fails(tmp_path, monkeypatch):
+    values = write_codes(tmp_path, np.linspace(5e6, 20e6, 16), np.linspace(5e6, 20e6, 16))
+    (tmp_path / "slew_9.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["slew"])
+    with pytest.raises(MeasureError):
+        slew.compute(values)
