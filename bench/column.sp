@@ -7,8 +7,6 @@ nougat-column whole column: written MAC pattern, counted and read out
 .param vdd=1.2 code=0
 .param per={code == 15 ? 400n : 1000n}
 .option method=gear reltol=1e-4
-* The DC solution of the whole column at ss and code 1111 converges only with a 1 Tohm shunt on every node (1 pA per volt).
-.option rshunt=1e12
 
 .include supplies.inc
 .include codes.inc

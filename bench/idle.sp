@@ -7,8 +7,6 @@ nougat-column settled supply current after a full-scale transfer, code 0000 then
 .param vdd=1.2
 .param per=1500n reset_time=500n
 .option method=gear reltol=1e-4
-* The DC solution of the whole column at ss and code 1111 converges only with a 1 Tohm shunt on every node (1 pA per volt).
-.option rshunt=1e12
 
 .include supplies.inc
 

@@ -8,8 +8,6 @@ nougat-column full-scale settling: sixteen counted cells in one transfer phase t
 .param limit_time={code == 15 ? 150n : 400n}
 .param reset_time={code == 15 ? 200n : 500n}
 .option method=gear reltol=1e-4
-* The DC solution of the whole column at ss and code 1111 converges only with a 1 Tohm shunt on every node (1 pA per volt).
-.option rshunt=1e12
 
 .include supplies.inc
 .include codes.inc

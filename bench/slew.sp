@@ -7,8 +7,6 @@ nougat-column slew rate at each code: column core and feedback network, sixteen 
 .param vdd=1.2 code=0
 .param reset_time=300n hold=600n
 .option method=gear reltol=1e-4
-* The DC solution of the whole column at ss and code 1111 converges only with a 1 Tohm shunt on every node (1 pA per volt).
-.option rshunt=1e12
 
 .include supplies.inc
 .include codes.inc

@@ -2,24 +2,27 @@
 .subckt amplifier INP INN OUT TAIL VBP VBN VDD_TAIL VDD VSS
 
 * input stage
-* 2.7 units of VBP, Is/Cc near 7 V/us
+* 2.7 units of VBP, Is/Cc near 12 V/us
 xtail TAIL VBP VDD_TAIL VDD sg13_lv_pmos w=10.8u l=1u ng=3
-* weak inversion, 10 um2 for offset
-xinp FIRST INP TAIL VDD sg13_lv_pmos w=16u l=0.6u ng=4
+* weak inversion, 24 um2 for offset; l=1u keeps FIRST's level out of the offset
+xinp FIRST INP TAIL VDD sg13_lv_pmos w=24u l=1u ng=4
 * matches xinp
-xinn MIRROR INN TAIL VDD sg13_lv_pmos w=16u l=0.6u ng=4
+xinn MIRROR INN TAIL VDD sg13_lv_pmos w=24u l=1u ng=4
 
 * cascoded mirror load
 * The mirror is cascoded because the kit's NMOS loses gain to drain-induced barrier lowering even
 * at long L; without it the amplifier has under 60 dB at ff.
-* low Vgs for swing at FIRST
-xcasm MIRROR CASCODE MIRRORSOURCE VSS sg13_lv_nmos w=4u l=1u
+* wide, so the boosted tail current leaves the mirror some drain voltage
+xcasm MIRROR CASCODE MIRRORSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
 * matches xcasm
-xcasf FIRST CASCODE FIRSTSOURCE VSS sg13_lv_nmos w=4u l=1u
-* long L for matching
-xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=4u l=3u
+xcasf FIRST CASCODE FIRSTSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
+* The mirror gate must follow the booster's current within a few ns, or the first stage keeps
+* pulling FIRST down after the slew and the output overshoots. Its gate area is kept small and
+* its W/L low, which also keeps its share of the offset down.
+* small gate, moderate inversion
+xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=2u l=3u
 * matches xmirm
-xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=4u l=3u
+xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=2u l=3u
 
 * cascode level
 * one unit of VBP
@@ -32,18 +35,18 @@ xcasd CASCODE CASCODE VSS VSS sg13_lv_nmos w=0.6u l=4u
 * does not kick VBP and starve the tail.
 * eight VBN units, 8 uA
 xobias_sink OUTBIAS VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=8
-* eight VBP units
-xobias_diode OUTBIAS OUTBIAS VDD VDD sg13_lv_pmos w=32u l=1u ng=8
+* eight units at the load's length
+xobias_diode OUTBIAS OUTBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
 
 * output stage
 * Vgs keeps xcasf saturated at ff
 xdrive OUT FIRST VSS VSS sg13_lv_nmos w=16u l=1u ng=4
-* 48 units, slews ahead of the boosted first stage
-xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=192u l=1u ng=48
+* 60 units, carries the boosted slew into about 1.8 pF; l=0.5u halves its drain capacitance
+xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=120u l=0.5u ng=60
 
 * Miller compensation
-* 0.39 pF, Is/Cc near 7 V/us
-xcc ZERO OUT cap_cmim w=16u l=16u
-* 19 kohm, zero near 20 MHz
+* 0.22 pF, crossover 12 to 14 MHz in transfer
+xcc ZERO OUT cap_cmim w=12u l=12u
+* 19 kohm, zero near 40 MHz
 xrz FIRST ZERO VSS rppd w=0.5u l=36u
 .ends

@@ -20,10 +20,15 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   CLK-fall-to-PHI2 delay at ss is 4.92 ns.
 - **Resistor delay rejected.** An rppd RC delay spread more over the corners (ratio 2.2) than the
   long-L inverters, because the resistor and the cap move the same way as the MOS.
-- **Temperature inversion (open).** The long-L delays are fastest at ff and -20 C and slowest at ss
-  and 85 C, outside the locked corners. There the gaps fall to 0.94 and 0.90 ns and the delay grows
-  to 5.49 ns. The phases still never overlap. A delay with less temperature dependence is needed;
-  until then this crossing is listed in signoff/pending.
+- **Gaps short at the fast, cold, high-supply crossing.** The phase bench (bench/phases.sp, the
+  generator driving the feedback network's switches) read gaps of 0.92 and 0.89 ns at ff, 1.32 V,
+  -20 C, where every delay is shortest, and 2.6 and 2.4 ns at ss, 1.08 V, 85 C. The long-L delays
+  simply track the MOS over the whole range (a ratio near 2.9), so there is no inversion to remove.
+  The delay caps went from 3u x 3.15u to 3u x 4.2u: the gaps are now 1.11 and 1.08 ns at the fast
+  crossing, and S2 opens 3.6 ns after the CLK fall at the slow one, still 1.4 ns before the
+  activations fall (`signoff sim signoff/nougat_column.toml phases` at each crossing, schematic).
+  PHI2 then rises 6.5 ns after the CLK fall there, after the activations fall, which is harmless
+  because S2 is already open and the two charges add on the column line in either order.
 
 ## Amplifier
 
