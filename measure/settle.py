@@ -44,9 +44,10 @@ def turn_on_delay(time, node, start):
     peak = np.argmax(np.abs(excursion))
     if abs(excursion[peak]) < 1e-3:
         raise MeasureError("the booster node never moves, so the booster did not turn on")
+    # The activation edge kicks the node for a fraction of a ns, so the last crossing before the peak counts.
     half = excursion[peak] / 2
-    index = np.nonzero(np.abs(excursion[: peak + 1]) >= abs(half))[0][0]
-    return crossing(time, excursion, index - 1, half) - start if index else 0.0
+    short = np.nonzero(np.abs(excursion[: peak + 1]) < abs(half))[0]
+    return crossing(time, excursion, short[-1], half) - start if len(short) else 0.0
 
 
 def compute(values):

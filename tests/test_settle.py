@@ -55,6 +55,16 @@ def test_turn_on_delay_is_half_excursion(sign):
     assert settle.turn_on_delay(time, node, 50e-9) == pytest.approx(10e-9 * math.log(2), rel=0.01)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_at_the_edge_is_not_turn_on(sign):
+    # a 0.3 ns kick reaching 60% of the swing, then the real swing with its half point at 4 ns
+    time = np.linspace(0, 200e-9, 200001)
+    swing = np.where(time < 50e-9, 0, 1 - np.exp(-np.clip(time - 51e-9, 0, None) / (3e-9 / math.log(2))))
+    kick = np.where((time > 50e-9) & (time < 50.3e-9), 0.6, 0)
+    node = 1.4 - sign * 0.5 * np.maximum(swing, kick)
+    assert settle.turn_on_delay(time, node, 50e-9) == pytest.approx(4e-9, rel=0.01)
+
+
 def test_booster_that_never_moves_fails():
     time = np.linspace(0, 200e-9, 2001)
     with pytest.raises(MeasureError):
