@@ -59,6 +59,29 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   tt, ss and ff, so the phase-margin row can't catch a missing resistor. The planted circuit fault is
   the offset-cap polarity slip of the design review instead.
 
+- **Boost not carried by the output stage.** Through the rising slew at code 1111 the NMOS driver
+  still conducted 17 to 33 uA, and only about 40 uA of the 192 um load's current reached the roughly
+  2 pF on the output, so the rising slew stopped near 21 to 26 V/us at every corner. The load went
+  to 60 units at l=0.5u, which halves its drain capacitance.
+- **Mirror starved at boost.** At ff the input device carried 14 to 19 uA during the slew, but 4u
+  cascodes left the mirror about 60 mV of drain voltage, so it delivered 6 to 10 uA and MIRROR was
+  driven from 0.2 to 0.62 V. The cascodes are now 8u.
+- **Mirror lag caused the overshoot.** After the slew the mirror gate took about 5 ns to come back
+  and kept sinking 6 to 8 uA from FIRST with the inputs balanced, which gave the 2.5 LSB overshoot at
+  ff. Halving the mirror's gate area (2u x 3u) took ff settling from 72 to 33 ns at equal Cc.
+- **Narrow driver raised the offset.** A 4u to 6u driver cuts off sooner in the rising slew, but it
+  lifted FIRST to 0.52 to 0.59 V, and the l=0.6u pair's drain sensitivity then gave 1.1 to 2.2 mV of
+  systematic offset at tt and 4.6 mV at ff. The driver stays at 16u and the pair went to l=1u.
+- **Large nulling resistor.** 30 to 40 kohm removed the ff overshoot but overcorrected at tt and ss
+  (an undershoot and a 20 to 30 ns tail, 94 and 110 ns in all). Rz stays at 19 kohm and Cc came down
+  instead.
+- **Slow linear tail.** The booster hands back 40 to 70 mV short of VREF, and the loop's own time
+  constant then set about 75 ns at ss. Cc went from 0.39 to 0.22 pF, for a transfer-phase crossover
+  of 12 to 14 MHz at 70 to 81 degrees.
+- **Offset.** The pair is now 24u x 1u (24 um2), which brought the 40-sample band at tt from -3.8 to
+  +4.9 mV down to -3.3 to +4.0 mV. Its gate capacitance on the column line is about 75 fF, inside the
+  150 fF budget for every gate, switch and wire.
+
 ## Bias
 
 - **Reference cascode in triode at ff.** The IREF node sat at 0.17 V with an l=2u reference of W/L 2.
@@ -99,14 +122,38 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   that side's triode sink, so only the PMOS mirror diode is kept near threshold. Turn-on is 2.5 ns at
   ss against a 10 ns budget.
 
+- **Leg ratios on minimum-area devices.** From the kit's mismatch data, a 0.2u x 0.13u leg unit gives
+  a 0111 to 1000 step sigma near 25% (3.9 mV um for threshold, plus a length draw of about 3 mV per
+  instance at l=0.13u), and 40 mismatch samples at tt measured 20 and 26% for the two banks, with the
+  step reversed in 17 and 21 of them. Long legs were rejected, because at l=1u the threshold falls
+  from 0.45 to 0.23 V and a unit leaks about 40 nA at ff and 85 C, and wider legs leak in proportion
+  to W while matching only as 1/sqrt(W). Every leg and residual diode is now a stack of six
+  minimum-length devices, which matches like a 0.16 um2 device and keeps each device's threshold.
+  The same 40 samples now give 5.4 and 6.1%, with no reversal.
+- **Stacks need headroom on the side nodes.** A stack of eight on the 5 uA DCS tail needed about
+  0.58 V on the side node, so the held boost fell to 5.1 uA and turn-on took 7.4 ns. A stack of six
+  with a 9 uA tail and sinks at 0.62 of it holds 8.4 uA at tt (6.9 ss, 9.0 ff) and turns on in 4.2 to
+  5.1 ns.
+- **Boost spread comes from the bias.** The code-1111 boost still spreads by 17 to 19% under
+  mismatch, because the residual current is a difference of the DCS tail and the sinks. Switching
+  mismatch off one group at a time put about 13% on the VBN and VBP generators, 12% on the sinks,
+  6% on the tail, pair and mirror, and 7% on the legs and diodes.
+
 ## Benches and tools
 
-- **DC solution at ss and code 1111.** The whole column's operating point failed at ss with code 1111
-  (gmin and source stepping, then the transient fallback with "timestep too small"), while the core
-  alone, the column at code 0000 and the column without its cells all converged. A 1 Tohm shunt on
-  every node (`.option rshunt=1e12`, 1 pA per volt) lets the transient fallback finish; the whole-
-  column benches carry it.
-
+- **DC solution at ss and code 1111.** The whole column's operating point failed at ss with code 1111,
+  and outright (NaN on every node) at ss, 1.32 V, -20 C, so the benches once carried a 1 Tohm shunt
+  on every node. Operating-point decks showed the cause. With the stepping's node shunts near
+  300 kohm the solver found a false latched state (OUT 0.06 V, COL 0.15 V, VBN sagged to 0.28 V) in
+  which the booster overfills the tail, FIRST rises, OUT falls and drags the column line down
+  through S2, and the DCS pair tips further. Without the cells it still failed, and with the legs
+  removed it converged. A single minimum-length leg closes that loop as soon as its side node lifts,
+  while the stacks of six need about 0.6 V there, so the fold is gone. Every bench now converges by
+  dynamic gmin stepping with no shunt and no transient fallback. A `.ic` on the booster's mirror
+  fixed the old legs but broke the last gmin step with the stacks, so it was dropped.
+- **Booster turn-on misread at ff.** The activation edge kicks the booster's mirror node for about
+  0.3 ns by more than half of its real swing, so the turn-on delay read 0.23 ns at ff. The measure
+  now takes the last half-swing crossing before the peak (3.5 ns there).
 - **ngspice names.** A parameter called `limit` stops ngspice with "Cannot compute substitute",
   because `limit` is a built-in function. The benches use `limit_time` and `reset_time`.
 - **Measures.** `meas find v(a,b)` is not accepted, and `meas param` can't read a `.param`. The
