@@ -2,11 +2,12 @@
 
 import numpy as np
 
-from measure.column import STEPS
+from measure.column import STEPS, decode
 from measure.log import MeasureError, main, need, run_log
 from measure.wave import crossing, read_real
 
 BAND_LSB = 0.25
+FULL_SCALE = 16  # every cell counted
 FINAL_SHARE = 0.1
 ACTIVATION_FALL = 5e-9  # after the clock falls
 
@@ -55,10 +56,15 @@ def compute(values):
     time, (out, node) = read_real(folder / "settle_wave.txt", 2)
     clock_fall = need(values, "clock_fall")
     stop = time[-1]
-    band = BAND_LSB * (need(values, "supply_pin") - need(values, "ground_pin")) / STEPS
-    settle, final = settle_time(time, out, clock_fall, stop, band)
+    supply = need(values, "supply_pin") - need(values, "ground_pin")
+    settle, final = settle_time(time, out, clock_fall, stop, BAND_LSB * supply / STEPS)
     delay = turn_on_delay(time, node, clock_fall + ACTIVATION_FALL)
-    return {"settle_ns": settle * 1e9, "final_v": final, "booster_delay_ns": delay * 1e9}
+    return {
+        "settle_ns": settle * 1e9,
+        "final_v": final,
+        "full_scale_error_lsb": decode(final, supply) - FULL_SCALE,
+        "booster_delay_ns": delay * 1e9,
+    }
 
 
 if __name__ == "__main__":

@@ -84,3 +84,15 @@ def test_garbled_waveform_fails(tmp_path):
     from measure.wave import read_real
     with pytest.raises(MeasureError):
         read_real(tmp_path / "settle_wave.txt", 2)
+
+
+@pytest.mark.parametrize("final, error", [(0.35 + 13.5 * 0.04, 0.0), (0.35 + 13.0 * 0.04, -0.5), (0.35 + 18.5 * 0.04, 5.0)])
+def test_full_scale_error(tmp_path, monkeypatch, final, error):
+    time = np.linspace(0, 500e-9, 5001)
+    out = np.where(time < 205e-9, 0.35, final - 0.3 * np.exp(-np.clip(time - 205e-9, 0, None) / 10e-9))
+    node = np.where(time < 206e-9, 1.2, 0.8)
+    np.savetxt(tmp_path / "settle_wave.txt", np.column_stack([time, out, time, node]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["settle"])
+    figures = settle.compute({"clock_fall": 200e-9, "supply_pin": 1.2, "ground_pin": 0.0})
+    assert figures["full_scale_error_lsb"] == pytest.approx(error, abs=1e-3)
