@@ -17,12 +17,13 @@ xcasm MIRROR CASCODE MIRRORSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
 * matches xcasm
 xcasf FIRST CASCODE FIRSTSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
 * The mirror gate must follow the booster's current within a few ns, or the first stage keeps
-* pulling FIRST down after the slew and the output overshoots. Its gate area is kept small and
-* its W/L low, which also keeps its share of the offset down.
-* small gate, moderate inversion
-xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=2u l=3u
+* pulling FIRST down after the slew and the output overshoots, so its gate area is kept small.
+* Its W/L of 1.5 keeps MIRROR low enough at the boosted current that xinn stays saturated and
+* xinp steals little of the tail while the output rises.
+* small gate, W/L for boosted headroom
+xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
 * matches xmirm
-xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=2u l=3u
+xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
 
 * cascode level
 * one unit of VBP
@@ -39,8 +40,9 @@ xobias_sink OUTBIAS VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=8
 xobias_diode OUTBIAS OUTBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
 
 * output stage
-* Vgs keeps xcasf saturated at ff
-xdrive OUT FIRST VSS VSS sg13_lv_nmos w=16u l=1u ng=4
+* The driver is narrow so that it is nearly off at the lowest level the cascoded mirror can pull
+* FIRST to; a wider one keeps sinking the load's current and caps the rising slew.
+xdrive OUT FIRST VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 * 60 units, carries the boosted slew into about 1.8 pF; l=0.5u halves its drain capacitance
 xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=120u l=0.5u ng=60
 

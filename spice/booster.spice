@@ -7,8 +7,8 @@ xpairp sidep INP common VDD sg13_lv_pmos w=4u l=0.5u ng=2 $ weak inversion for t
 xpairn siden INN common VDD sg13_lv_pmos w=4u l=0.5u ng=2 $ weak inversion for tail headroom
 
 * sinks, triode while balanced
-xsinkp sidep VBN VSS VSS sg13_lv_nmos w=11.2u l=1u ng=7 $ 5.6 VBN units, 0.62 of the tail
-xsinkn siden VBN VSS VSS sg13_lv_nmos w=11.2u l=1u ng=7 $ 5.6 VBN units, 0.62 of the tail
+xsinkp sidep VBN VSS VSS sg13_lv_nmos w=10.8u l=1u ng=9 $ 5.4 VBN units, 0.60 of the tail
+xsinkn siden VBN VSS VSS sg13_lv_nmos w=10.8u l=1u ng=9 $ 5.4 VBN units, 0.60 of the tail
 
 * leg unit
 * Every leg and residual diode is built from stacks of six 0.2u x 0.13u devices. A stack matches like
