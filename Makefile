@@ -16,7 +16,7 @@ CROSSINGS := ss:1.32:-20 ff:1.08:85 ss:1.08:85 ff:1.32:-20 ssbcs:: ffwcs::
 
 STIMULUS := bench/column_stimulus.inc bench/mismatch_stimulus.inc
 
-.PHONY: all venv stimulus sim-typ corners mismatch crossings test layout model-fit model-run datasheet clean
+.PHONY: all venv stimulus sim-typ corners mismatch crossings test layout-gds layout model-fit model-run datasheet clean
 
 all: stimulus
 
@@ -40,17 +40,17 @@ endif
 endif
 code_number = $$((2\#$(CODE)))
 
-sim-typ: stimulus
+sim-typ: stimulus layout-gds
 	signoff sim $(CONFIG) column --corner tt --at code=$(code_number) --out build/sim-typ
 	cat build/sim-typ/spec/column/*/post.log
 
-corners: stimulus
+corners: stimulus layout-gds
 	for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) column --corner $$corner --at code=$(code_number) --out build/corners/$$corner; \
 	  echo "corner $$corner, code $(CODE)"; cat build/corners/$$corner/spec/column/*/post.log; \
 	done
 
-mismatch: stimulus
+mismatch: stimulus layout-gds
 	rm -rf build/mismatch
 	signoff sim $(CONFIG) mismatch --corner tt,ss,ff --samples $(SEEDS) --out build/mismatch/column
 	signoff sim $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/mismatch/offset
@@ -58,7 +58,7 @@ mismatch: stimulus
 	$(PYTHON) -m measure.record build/mismatch "$(CORE_VIEW)" > doc/mismatch_results.md
 	cat doc/mismatch_results.md
 
-crossings: stimulus
+crossings: stimulus layout-gds
 	rm -rf build/crossings
 	for crossing in $(CROSSINGS); do \
 	  IFS=: read -r corner supply temperature <<< "$$crossing"; \
@@ -71,18 +71,20 @@ crossings: stimulus
 	$(PYTHON) -m measure.crossing_table build/crossings "$(CORE_VIEW)" > doc/crossings.md
 	cat doc/crossings.md
 
-test: stimulus $(VENV)
+test: stimulus $(VENV) layout-gds
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config; done
 	@echo; echo "signoff/pending:"; cat signoff/pending
 
-# Magic leaves a failed script at its prompt, so it reads /dev/null and the GDS is checked.
-layout:
+# Magic exits 0 even when the script stops on an error, so the old GDS goes first and the new one is checked.
+layout-gds:
 	rm -f build/layout/column_core.gds
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  ../../layout/column_core.tcl < /dev/null > magic.log 2>&1
 	test -s build/layout/column_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout: layout-gds
 	signoff run signoff/column_core.toml --only drc,lvs,pex
 
 model-fit model-run datasheet:
