@@ -68,7 +68,6 @@ xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 
 .control
 run
-* The core is extracted in every row, and its flat netlist names the booster's mirror gate xbooster_mirror.
-wrdata settle_wave.txt v(out) v(xdut.xcore.xbooster_mirror)
+wrdata settle_wave.txt v(out)
 .endc
 .end

@@ -44,7 +44,9 @@ xcell_cap14 tops col cap_cmim w=4u l=4u
 xcell_cap15 tops col cap_cmim w=4u l=4u
 xwire_col col vss_pin cparasitic c=20f
 
-xcore iref vref col out code0 code1 code2 code3 vdd_pin vdd_pin vdd_pin vss_pin column_core
+* booster current read at its own supply pin
+vboost_sense vdd_pin vdd_boost 0
+xcore iref vref col out code0 code1 code2 code3 vdd_pin vdd_boost vdd_pin vss_pin column_core
 xfeedback col out vref phi1e phi1e_b phi1 phi1_b phi2 vdd_pin vss_pin feedback_network
 xwire_out out vss_pin cparasitic c=15f
 
@@ -60,7 +62,7 @@ foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $value
   reset
   run
-  wrdata slew_{$value}.txt v(out)
+  wrdata slew_{$value}.txt v(out) i(vboost_sense)
 end
 .endc
 .end

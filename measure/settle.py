@@ -1,4 +1,4 @@
-"""Full-scale settling time and booster turn-on delay from the settle bench's waveform."""
+"""Full-scale settling time and output level from the settle bench's waveform."""
 
 import numpy as np
 
@@ -8,8 +8,8 @@ from measure.wave import crossing, read_real
 
 BAND_LSB = 0.25
 FULL_SCALE = 16  # every cell counted
-FINAL_SHARE = 0.1
 ACTIVATION_FALL = 5e-9  # after the clock falls
+FINAL_SHARE = 0.1
 
 
 def settle_time(time, volts, start, stop, band):
@@ -35,35 +35,17 @@ def settle_time(time, volts, start, stop, band):
     return crossing(time, volts, last, side) - start, final
 
 
-def turn_on_delay(time, node, start):
-    """Time from start until the node has moved half of its largest excursion from its value at start."""
-    after = time >= start
-    if after.sum() < 4:
-        raise MeasureError("the booster node has too few samples after the activations fall")
-    time, node = time[after], node[after]
-    excursion = node - node[0]
-    peak = np.argmax(np.abs(excursion))
-    if abs(excursion[peak]) < 1e-3:
-        raise MeasureError("the booster node never moves, so the booster did not turn on")
-    # The activation edge kicks the node for a fraction of a ns, so the last crossing before the peak counts.
-    half = excursion[peak] / 2
-    short = np.nonzero(np.abs(excursion[: peak + 1]) < abs(half))[0]
-    return crossing(time, excursion, short[-1], half) - start if len(short) else 0.0
-
-
 def compute(values):
     folder = run_log().parent
-    time, (out, node) = read_real(folder / "settle_wave.txt", 2)
+    time, (out,) = read_real(folder / "settle_wave.txt", 1)
     clock_fall = need(values, "clock_fall")
     stop = time[-1]
     supply = need(values, "supply_pin") - need(values, "ground_pin")
     settle, final = settle_time(time, out, clock_fall, stop, BAND_LSB * supply / STEPS)
-    delay = turn_on_delay(time, node, clock_fall + ACTIVATION_FALL)
     return {
         "settle_ns": settle * 1e9,
         "final_v": final,
         "full_scale_error_lsb": decode(final, supply) - FULL_SCALE,
-        "booster_delay_ns": delay * 1e9,
     }
 
 

@@ -13,6 +13,7 @@ from measure.wave import crossing, read_real
 
 CODES = 16
 LOW, HIGH = 0.3, 0.7  # share of the step between which the slope is taken
+MINIMUM_BOOST = 0.1e-6  # amperes added by the booster at the top code
 
 
 def slew_rate(time, volts, start, stop):
@@ -43,6 +44,22 @@ def slew_rate(time, volts, start, stop):
     return (HIGH - LOW) * step / (high - low)
 
 
+def turn_on_delay(time, node, start):
+    """Time from start until the signal has moved half of its largest excursion from its value at start."""
+    after = time >= start
+    if after.sum() < 4:
+        raise MeasureError("the booster current has too few samples after the step")
+    time, node = time[after], node[after]
+    excursion = node - node[0]
+    peak = np.argmax(np.abs(excursion))
+    if abs(excursion[peak]) < MINIMUM_BOOST:
+        raise MeasureError("the booster current never rises, so the booster did not turn on")
+    # The step's edge kicks the pin current for a fraction of a ns, so the last crossing before the peak counts.
+    half = excursion[peak] / 2
+    short = np.nonzero(np.abs(excursion[: peak + 1]) < abs(half))[0]
+    return crossing(time, excursion, short[-1], half) - start if len(short) else 0.0
+
+
 def step_error(rates):
     """Worst step between neighbouring codes against the linear step, in percent of the linear step."""
     rates = np.asarray(rates, dtype=float)
@@ -62,9 +79,12 @@ def compute(values):
     hold = fall - rise
     rising, falling = [], []
     for code in range(CODES):
-        time, (out,) = read_real(folder / f"slew_{code}.txt", 1)
+        time, (out, boost) = read_real(folder / f"slew_{code}.txt", 2)
         rising.append(slew_rate(time, out, rise, rise + hold))
         falling.append(-slew_rate(time, out, fall, fall + hold))
+    # the pin current flows into the core, so the booster's added current is positive
+    delays = [turn_on_delay(time[window], boost[window], start)
+              for start in (rise, fall) for window in [(time < start + hold)]]
     if min(rising) <= 0 or min(falling) <= 0:
         raise MeasureError("a step went the wrong way")
     figures = {f"slew_rise_{code}_vus": rate / 1e6 for code, rate in enumerate(rising)}
@@ -75,6 +95,8 @@ def compute(values):
     figures["boost_ratio_rise"] = rising[-1] / rising[0]
     figures["boost_ratio_fall"] = falling[-1] / falling[0]
     figures["boost_ratio"] = min(figures["boost_ratio_rise"], figures["boost_ratio_fall"])
+    figures["booster_delay_rise_ns"], figures["booster_delay_fall_ns"] = (delay * 1e9 for delay in delays)
+    figures["booster_delay_ns"] = max(delays) * 1e9
     return figures
 
 

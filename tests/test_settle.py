@@ -48,29 +48,6 @@ def test_short_waveform_fails():
         settle.settle_time(time, volts, 100e-9, 500e-9, 0.01)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_turn_on_delay_is_half_excursion(sign):
-    time = np.linspace(0, 200e-9, 20001)
-    node = 0.5 + sign * 0.2 * np.where(time < 50e-9, 0, 1 - np.exp(-(time - 50e-9) / 10e-9))
-    assert settle.turn_on_delay(time, node, 50e-9) == pytest.approx(10e-9 * math.log(2), rel=0.01)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_kick_at_the_edge_is_not_turn_on(sign):
-    # a 0.3 ns kick reaching 60% of the swing, then the real swing with its half point at 4 ns
-    time = np.linspace(0, 200e-9, 200001)
-    swing = np.where(time < 50e-9, 0, 1 - np.exp(-np.clip(time - 51e-9, 0, None) / (3e-9 / math.log(2))))
-    kick = np.where((time > 50e-9) & (time < 50.3e-9), 0.6, 0)
-    node = 1.4 - sign * 0.5 * np.maximum(swing, kick)
-    assert settle.turn_on_delay(time, node, 50e-9) == pytest.approx(4e-9, rel=0.01)
-
-
-def test_booster_that_never_moves_fails():
-    time = np.linspace(0, 200e-9, 2001)
-    with pytest.raises(MeasureError):
-        settle.turn_on_delay(time, np.full_like(time, 0.5), 50e-9)
-
-
 def test_missing_waveform_fails(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("clock_fall = 2e-7\nsupply_pin = 1.2\nground_pin = 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -80,18 +57,17 @@ def test_missing_waveform_fails(tmp_path, monkeypatch):
 
 
 def test_garbled_waveform_fails(tmp_path):
-    (tmp_path / "settle_wave.txt").write_text("0 0.1 0 0.2\n1e-9 abc 1e-9 0.2\n")
+    (tmp_path / "settle_wave.txt").write_text("0 0.1\n1e-9 abc\n")
     from measure.wave import read_real
     with pytest.raises(MeasureError):
-        read_real(tmp_path / "settle_wave.txt", 2)
+        read_real(tmp_path / "settle_wave.txt", 1)
 
 
 @pytest.mark.parametrize("final, error", [(0.35 + 13.5 * 0.04, 0.0), (0.35 + 13.0 * 0.04, -0.5), (0.35 + 18.5 * 0.04, 5.0)])
 def test_full_scale_error(tmp_path, monkeypatch, final, error):
     time = np.linspace(0, 500e-9, 5001)
     out = np.where(time < 205e-9, 0.35, final - 0.3 * np.exp(-np.clip(time - 205e-9, 0, None) / 10e-9))
-    node = np.where(time < 206e-9, 1.2, 0.8)
-    np.savetxt(tmp_path / "settle_wave.txt", np.column_stack([time, out, time, node]))
+    np.savetxt(tmp_path / "settle_wave.txt", np.column_stack([time, out]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr("sys.argv", ["settle"])
     figures = settle.compute({"clock_fall": 200e-9, "supply_pin": 1.2, "ground_pin": 0.0})

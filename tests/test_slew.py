@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -105,14 +107,29 @@ def test_current_into_supply_fails():
         idle.compute({"current_0000": 50e-6, "current_1111": -50e-6})
 
 
-def write_codes(folder, rising, falling):
-    """Slew files as the bench writes them: a rising step at 100 ns and a falling one at 600 ns."""
+def write_codes(folder, rising, falling, delays=(3e-9, 3e-9)):
+    """Slew files as the bench writes them: a rising step at 100 ns, a falling one at 600 ns, and the
+    booster's pin current reaching half of its 8 uA peak delays after each step."""
     time = np.linspace(0, 1.1e-6, 11001)
+    boost = np.zeros_like(time)
+    for start, delay in zip((100e-9, 600e-9), delays):
+        # a pulse that rises through half its peak at start + delay and decays over 30 ns
+        rising_edge = 1 / (1 + np.exp(np.clip(-(time - start - delay) / 0.3e-9, -50, 50)))
+        boost += 8e-6 * rising_edge * np.exp(-np.clip(time - start - delay, 0, None) / 30e-9)
     for code, (up, down) in enumerate(zip(rising, falling)):
         high = 0.35 + np.clip((time - 100e-9) * up, 0, 0.5)
         volts = np.where(time < 600e-9, high, 0.85 - np.clip((time - 600e-9) * down, 0, 0.5))
-        np.savetxt(folder / f"slew_{code}.txt", np.column_stack([time, volts]))
+        np.savetxt(folder / f"slew_{code}.txt", np.column_stack([time, volts, time, boost]))
     return {"step_rise": 100e-9, "step_fall": 600e-9}
+
+
+@pytest.mark.parametrize("delays", [(3e-9, 7e-9), (7e-9, 3e-9)])
+def test_later_turn_on_is_taken(tmp_path, monkeypatch, delays):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["slew"])
+    rates = np.linspace(5e6, 20e6, 16)
+    figures = slew.compute(write_codes(tmp_path, rates, rates, delays))
+    assert figures["booster_delay_ns"] == pytest.approx(7, abs=0.1)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -137,3 +154,26 @@ def test_missing_code_fails(tmp_path, monkeypatch):
     monkeypatch.setattr("sys.argv", ["slew"])
     with pytest.raises(MeasureError):
         slew.compute(values)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_turn_on_delay_is_half_excursion(sign):
+    time = np.linspace(0, 200e-9, 20001)
+    node = 0.5e-6 + sign * 8e-6 * np.where(time < 50e-9, 0, 1 - np.exp(-(time - 50e-9) / 10e-9))
+    assert slew.turn_on_delay(time, node, 50e-9) == pytest.approx(10e-9 * math.log(2), rel=0.01)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_at_the_edge_is_not_turn_on(sign):
+    # a 0.3 ns kick reaching 60% of the swing, then the real swing with its half point at 4 ns
+    time = np.linspace(0, 200e-9, 200001)
+    swing = np.where(time < 50e-9, 0, 1 - np.exp(-np.clip(time - 51e-9, 0, None) / (3e-9 / math.log(2))))
+    kick = np.where((time > 50e-9) & (time < 50.3e-9), 0.6, 0)
+    node = 1e-7 + sign * 8e-6 * np.maximum(swing, kick)
+    assert slew.turn_on_delay(time, node, 50e-9) == pytest.approx(4e-9, rel=0.01)
+
+
+def test_booster_that_never_moves_fails():
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(MeasureError):
+        slew.turn_on_delay(time, np.full_like(time, 50e-9), 50e-9)
