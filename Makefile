@@ -71,9 +71,12 @@ crossings: stimulus layout-gds
 	$(PYTHON) -m measure.crossing_table build/crossings "$(CORE_VIEW)" > doc/crossings.md
 	cat doc/crossings.md
 
+# The configurations run side by side, so the cores stay busy while the longest runs finish.
 test: stimulus $(VENV) layout-gds
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config; done
+	status=0; for config in $(CONFIGS); do signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & done; \
+	  for job in $$(jobs -p); do wait $$job || status=1; done; \
+	  for config in $(CONFIGS); do cat build/$$(basename $$config .toml).log; done; exit $$status
 	@echo; echo "signoff/pending:"; cat signoff/pending
 
 # Magic exits 0 even when the script stops on an error, so the old GDS goes first and the new one is checked.

@@ -99,3 +99,99 @@ are in the README.
      - Weak long-L pull-ups against strong access devices; a bench writes and reads back both values
        at sf and fs, 1.08 and 1.32 V, -20 and 85 C.
      - row latch_skew_writes, signoff run.
+
+Review of the first cut
+-----------------------
+
+The first-cut schematic was reviewed device by device, with its settle, slew and loop waveforms
+viewed at tt, ss and ff and its benches run at five crossings. The findings and their repairs are
+below. Figures are from ``signoff sim signoff/nougat_column.toml`` runs of the named bench on the
+transistor-level schematic unless they say extracted, which means ``signoff sim
+signoff/column_core.toml`` with the drawn core extracted inside the schematic column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The output stage does not carry the boosted slew: through the rising slew at code 1111 the
+       NMOS driver still sinks 17 to 33 uA, so the rising curves of codes 1011 to 1111 coincide near
+       21 to 26 V/us.
+     - serious
+     - The cascoded mirror can pull FIRST only to about 0.26 V, where a 16u driver still conducts, and
+       a 2u x 3u mirror diode pushed the input device into triode. The driver is now 8u (nearly off at
+       that floor), the mirror 3u x 2u, the load 60 units at l=0.5u. Rising slew at code 0000 and
+       1111: 11.0 and 37.8 V/us at tt, 9.8 and 33.1 at ss, 12.5 and 41.5 at ff, climbing at every
+       code. Power 155 uW at tt (column bench, code 1111), over the 150 uW goal and inside the
+       300 uW limit.
+     - rows slew_monotonic and boost_ratio (schematic, and extracted in column_core.toml); power.
+   * - R2
+     - Slew recovery and a slow linear loop set the code-1111 time: 2.5 LSB of overshoot at ff and a
+       20 ns loop time constant, 88 ns against 44 ns at tt.
+     - serious
+     - The mirror gate lagged the booster's current and kept pulling FIRST down after the slew, so
+       its gate area was halved. Cc went from 0.39 to 0.22 pF (crossover 12 to 14 MHz at 71 to 82
+       degrees). settle_1111 is 54 to 56 ns at tt, ss and ff on the schematic and 59 to 68 ns on the
+       extracted core.
+     - rows settle_1111, settle_1111_fast (stretch), phase_margin.
+   * - R3
+     - The slew figure took 20 to 80% of the whole step, whose first 8 ns after the offset-cap kick are
+       the same at every code.
+     - serious
+     - The slope is taken between 30 and 70% of the step, from the last crossing of 30% before the
+       first crossing of 70%, in both directions; step_error_pct is the worse direction.
+     - tests/test_slew.py (kicked steps both ways, a kick crossing 30% twice, garbled and missing
+       input, worse direction in both orders).
+   * - R4
+     - Nothing gates the booster: a dead booster passes every gating row.
+     - serious
+     - Project rows slew_monotonic (at most 100%), boost_ratio (at least 2.9) and booster_delay (at
+       most 10 ns, read at the booster's own supply pin) at every corner. The planted fault ties the
+       INP-side weight-8 leg switch's gate to VSS in the schematic and the layout script alike.
+     - fault tests/faults/booster_leg_switch.patch on boost_ratio in signoff/column_core.toml (LVS
+       still matches, the extracted core carries it).
+   * - R5
+     - The leg ratios rest on minimum-area devices: the 0111 to 1000 step has a sigma near 25%.
+     - moderate
+     - Every leg and residual diode is a stack of six minimum-length devices, with a 9 uA DCS tail and
+       sinks at 0.60 of it. 40 mismatch samples of the booster and bias at tt give a step sigma of 5.4
+       and 6.1% for the two banks, with no reversal (20 and 26% before). The code-1111 boost still
+       spreads 17 to 19%, mostly from the bias generators and sinks.
+     - make mismatch (slew bench, 20 seeds at tt); doc/design_notes.md.
+   * - R6
+     - The column decks needed ``.option rshunt=1e12``, and at ss, 1.32 V, -20 C, code 1111 the
+       operating point failed with NaN nodes.
+     - serious
+     - Under gmin stepping the booster, tail, output and column line closed a positive loop into a
+       false latched state, which a single minimum-length leg tips into as soon as its side node
+       lifts. The stacked legs need about 0.6 V there, so the fold is gone. No bench carries a shunt,
+       and every run converges by dynamic gmin stepping.
+     - project row settle_1111_slow_cold_high at ss, 1.32 V, -20 C.
+   * - R7
+     - The phase generator had no bench, and its gaps were 0.90 ns at ff and -20 C.
+     - moderate
+     - bench/phases.sp drives the feedback network's switches. The delay caps grew from 3u x 3.15u to
+       3u x 4.2u: the gaps are 1.08 ns at ff, 1.32 V, -20 C, and S2 opens 3.6 ns after the CLK fall at
+       ss, 1.08 V, 85 C.
+     - rows phase_gap_early, phase_gap_transfer, phase_gap_reset, phase_s2_before_activations;
+       tests/test_phases.py; make crossings.
+   * - R8
+     - doc/ci_time.md said a deck was run by hand, and the README said the rising slew climbs with
+       every code when ss said otherwise.
+     - minor
+     - Both rewritten from what was run and measured.
+     - doc/ci_time.md, README.
+   * - L1
+     - With the core drawn, the column and mismatch benches on the extracted core (every finger its
+       own device, about 1,000 wiring capacitors) run about four times slower than on the schematic,
+       so the whole column's rows would take over an hour in CI.
+     - serious
+     - The whole column's rows stay on the schematic core in signoff/nougat_column.toml. The rows the
+       specification states on the drawn core (settling, phase margin, slew, booster turn-on, offset)
+       run the extracted core in signoff/column_core.toml. Listed in signoff/pending.
+     - signoff run signoff/column_core.toml.

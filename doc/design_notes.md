@@ -139,6 +139,37 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   mismatch off one group at a time put about 13% on the VBN and VBP generators, 12% on the sinks,
   6% on the tail, pair and mirror, and 7% on the legs and diodes.
 
+## Layout
+
+- **Generator fingers under 0.3 um.** A 0.2 um NMOS finger with its gate contact on top gave 140 M1.d,
+  140 M1.b, 280 M2.b and 280 V1.b errors in the kit's deck. Those fingers now take
+  `gate_to_polycont 0.4` with Metal1 grown under each contact.
+- **Unlabelled last contact.** The generator's nf=6 device labels D0 to S5 and leaves the seventh
+  contact unlabelled, so the last drop landed on S5 and LVS found shorts. The script places the last
+  contact one pitch past the last label.
+- **conn_gates on a single finger.** The gate strap ran into the next finger (380 M2.b), so it is used
+  on the stacks only.
+- **Labels over vias.** A label over a via moved onto the via (VDD_TAIL), so labels sit at the track
+  ends. Painting psc over nwell in batch left p-diffusion, so the n-taps paint nsc and nsd directly.
+- **Magic exits 0 on a failed script.** With standard input from /dev/null a script that stops still
+  exits 0, so `make layout-gds` deletes the old GDS first and checks for the new one.
+- **Via pads on narrow tracks.** 0.3 um via pads on 0.2 um metal3 tracks made 36 M3.b notches. Vias
+  on tracks have no pads.
+- **Wire loads in the schematic.** LVS refuses the cparasitic wire-load estimates, so they left
+  spice/column_core.spice once the core was drawn.
+- **Booster turn-on on the extracted core.** The wiring on sidep, siden and the booster's mirror across
+  the interdigitated banks (74, 77 and 119 fF) slowed the mirror gate's turn-on from 3.8 ns
+  (schematic) to 17.5 ns as first drawn. Three layout attempts followed: the three nets' tracks
+  beside the rows with a rail track between each pair, spare metal4 columns and a middle corridor
+  for their links, and each dummy stack strapped with one drop. Together they brought it to 11.3 ns
+  at tt, still over the 10 ns row. The rest comes from the span of the interdigitated banks. One
+  six-device stack per leg unit would keep every inner node inside its stack and drop 40 inner-node
+  tracks.
+- **Extracted core too slow for the column benches.** Every finger extracts as its own device and
+  the wiring adds about 1,000 capacitors, so the extracted core runs about four times slower than
+  its schematic. The column and mismatch benches keep the schematic core, and the drawn core's own
+  configuration runs settle, loop, slew and offset on the extracted netlist.
+
 ## Benches and tools
 
 - **DC solution at ss and code 1111.** The whole column's operating point failed at ss with code 1111,
