@@ -129,7 +129,8 @@ signoff/column_core.toml`` with the drawn core extracted inside the schematic co
        1111: 11.0 and 37.8 V/us at tt, 9.8 and 33.1 at ss, 12.5 and 41.5 at ff, climbing at every
        code. Power 155 uW at tt (column bench, code 1111), over the 150 uW goal and inside the
        300 uW limit.
-     - rows slew_monotonic and boost_ratio (schematic, and extracted in column_core.toml); power.
+     - rows slew_monotonic and boost_ratio (schematic; the extracted core misses both, finding L2);
+       power.
    * - R2
      - Slew recovery and a slow linear loop set the code-1111 time: 2.5 LSB of overshoot at ff and a
        20 ns loop time constant, 88 ns against 44 ns at tt.
@@ -153,8 +154,9 @@ signoff/column_core.toml`` with the drawn core extracted inside the schematic co
      - Project rows slew_monotonic (at most 100%), boost_ratio (at least 2.9) and booster_delay (at
        most 10 ns, read at the booster's own supply pin) at every corner. The planted fault ties the
        INP-side weight-8 leg switch's gate to VSS in the schematic and the layout script alike.
-     - fault tests/faults/booster_leg_switch.patch on boost_ratio in signoff/column_core.toml (LVS
-       still matches, the extracted core carries it).
+     - fault tests/faults/booster_leg_switch.patch on boost_ratio in signoff/nougat_column.toml. The
+       patch changes the layout script too, so LVS still matches, but the row runs the schematic,
+       because the extracted core misses boost_ratio already (finding L2).
    * - R5
      - The leg ratios rest on minimum-area devices: the 0111 to 1000 step has a sigma near 25%.
      - moderate
@@ -195,3 +197,15 @@ signoff/column_core.toml`` with the drawn core extracted inside the schematic co
        specification states on the drawn core (settling, phase margin, slew, booster turn-on, offset)
        run the extracted core in signoff/column_core.toml. Listed in signoff/pending.
      - signoff run signoff/column_core.toml.
+   * - L2
+     - The drawn booster does not boost as its schematic does. In the slew bench on the extracted core
+       the boost ratio is 1.61 to 2.08 against 3.32 to 3.44 on the schematic, the steps reach 133 to
+       135% of the linear step, and the added current reaches half its peak 30 to 34 ns after the
+       rising step (5 to 7 ns on the schematic).
+     - serious
+     - Open. The side nodes and the booster's mirror carry 74 to 119 fF of wiring across the
+       interdigitated banks, and 40 inner-node tracks of the shared stacks run beside them. One
+       six-device stack per leg unit, kept whole, would remove those tracks. Listed in
+       signoff/pending with the figures.
+     - rows boost_ratio, slew_monotonic and booster_delay in signoff/column_core.toml.
+

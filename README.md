@@ -35,41 +35,57 @@ range is 1.08 to 1.32 V and the temperature range -20 to 85 C.
 
 ## Results
 
-Every figure below comes from transistor-level ngspice runs of the schematic (no layout is drawn
-yet), made by `signoff run signoff/nougat_column.toml` on 2026-12-21 at the corners of the locked
-table: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32 V, 85 C, fast passives),
-both codes where the row asks. The CI corners carry no mismatch; the offset and booster rows draw 40
-fixed mismatch seeds.
+The schematic figures come from transistor-level ngspice runs with every block as its schematic,
+made by `signoff run signoff/nougat_column.toml` (a clean clone through `.ci/run` on 2026-12-22). The extracted figures come from
+`signoff run signoff/column_core.toml` in the same run, which simulates the drawn and extracted
+column_core inside the schematic column. Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow
+passives) and ff (1.32 V, 85 C, fast passives), both codes where the row asks. The CI corners carry
+no mismatch; the offset and booster-idle rows draw 40 fixed mismatch seeds and the
+count_error_mismatch row 8 seeds a code at every corner.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Schematic, worst | Extracted core, worst |
 |---|---|---|---|
-| Written MAC pattern decoded wrong, typical and every corner | 0 | 0 periods, 0 latches | all |
-| Worst count error, counts 0 to 16 | 0.5 LSB | 0.051 LSB (signed, +0.038 to +0.051) | ff, code 0000 |
-| Input offset, mean +/- 3 sigma, 40 seeds | +/-6 mV | -3.8 to +4.9 mV | tt |
-| Full-scale settling to 0.25 LSB, code 0000 | 400 ns | 122 ns | ss |
-| Full-scale settling to 0.25 LSB, code 1111 | 150 ns (100 stretch) | 88 ns | ff |
-| Settled supply current, code 1111 over 0000 | 1.10 | 1.0006 | ff |
-| Phase margin, booster idle, reset and transfer | 55 deg | 83 deg (crossover 7.8 MHz) | ff, transfer |
-| Average power, code 1111 at 2.5 MS/s | 300 uW | 128 uW | tt |
-| Slew steps over the 16 codes (stretch) | 30% | 164 to 560%, missed | tt, ss |
+| Written MAC pattern decoded wrong, typical and every corner | 0 | 0 periods, 0 latches | |
+| Worst count error, counts 0 to 16 | 0.5 LSB | 0.077 LSB (ff, code 1111) | |
+| Input offset, mean +/- 3 sigma, 40 seeds, tt | +/-6 mV | -3.27 to +5.26 mV | -3.73 to +6.00 mV (met by 5 uV) |
+| Full-scale settling to 0.25 LSB, code 0000 | 400 ns | 69.6 ns (ss) | 68.2 ns (ss) |
+| Full-scale settling to 0.25 LSB, code 1111 | 150 ns (100 stretch) | 56.2 ns (ff) | 67.6 ns (ff) |
+| Settled supply current, code 1111 over 0000 | 1.10 | 1.00003 (ff) | |
+| Phase margin, booster idle, reset and transfer | 55 deg | 71.1 deg (ff) | 63.7 deg (ff) |
+| Average power, code 1111 at 2.5 MS/s, tt | 300 uW | 155 uW | |
+| Slew steps over the 16 codes (stretch) | 30% | 86 to 92%, missed | 132 to 135%, missed |
 | Model against transistors | 10% | not built yet | |
 
-Project rows, also from that run:
+Project rows, from the same run (schematic unless marked):
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Settled booster current over Is, 40 seeds | 5% | 1.4% | ff, code 1111 |
-| Full-scale settling, code 0000 and 1111, slow and hot | 400 / 150 ns | 137 / 77 ns | ss at 85 C |
-| Latch writes and AND read-backs at sf and fs, 1.08 and 1.32 V, -20 and 85 C | 0 | 0 | eight crossings |
+| Row | Limit | Worst |
+|---|---|---|
+| Settled booster current over Is, 40 seeds, ff | 5% | 0.15% |
+| Full-scale output error, count 16, every corner and code | 0.5 LSB | 0.047 LSB (0.052 extracted) |
+| Count error with mismatch, 8 seeds a code at tt, ss and ff | 0.5 LSB | 0.17 LSB (ss, code 0000) |
+| Settling at ss and 85 C, code 0000 and 1111 | 400 / 150 ns | 76.7 / 61.4 ns |
+| Settling at ss, 1.32 V, -20 C, code 1111 | 150 ns | 55.7 ns |
+| Slew steps, every step positive and under twice the linear step | 100% | 92% (ff); 135% extracted, missed |
+| Slew at code 1111 over code 0000, worse direction | at least 2.9 | 3.32 (ff); 1.75 extracted (ss), missed |
+| Booster turn-on, added current at half its peak | 10 ns | 7.2 ns (ss); 33.9 ns extracted (ss), missed |
+| Phase gaps PHI1E to PHI1 and PHI1 to PHI2 | at least 1 ns | 1.32 and 1.30 ns (ff) |
+| S2 open after the CLK fall (activations fall at 5 ns) | 4 ns | 3.25 ns (ss) |
+| Latch writes and AND read-backs at sf and fs, 1.08 and 1.32 V, -20 and 85 C | 0 | 0 |
 
-At tt the booster lifts the rising slew from 5.1 V/us at code 0000 to 21 V/us at code 1111 (slew
-bench). Full-scale settling takes 120, 122 and 115 ns at code 0000 and 44, 79 and 88 ns at code
-1111 at tt, ss and ff (settle bench). The rising slew climbs with every code but jumps between
-codes 1011 and 1100, so the stretch row on even steps is missed; the falling slew steps evenly
-(6.6 to 26 V/us). With mismatch, `make mismatch` found a
-worst count error of 0.14 LSB over 20 seeds a code at tt (doc/mismatch_results.md).
+The booster lifts the rising slew from 11.0 V/us at code 0000 to 37.8 V/us at code 1111 at tt on
+the schematic (9.8 to 33.1 at ss, 12.5 to 41.5 at ff), and every step between neighbouring codes is
+positive in both directions at every corner. The steps are not even, so the stretch row on them
+(30%) is missed at 86 to 92%: the low codes step more than the high ones, where the boost fades as
+the column line nears VREF. On the extracted core the booster adds only about half of its
+schematic current and turns on in about 30 ns, so boost_ratio, slew_monotonic and booster_delay are
+missed there. These three rows and everything else still open are listed, with their reasons, in
+`signoff/pending`.
 
-The figures still open are listed, with their reasons, in `signoff/pending`.
+The layout (doc/column_core_layout.png, drawn by `make layout` and pictured by layout/picture.py)
+is 213 x 72 um. It holds a common-centroid input pair with dummies, both booster leg banks
+interdigitated from six-device unit stacks with dummies at the ends, matched mirror pairs side by
+side, Cc and Rz, and substrate and well taps. DRC is clean in the kit's KLayout deck and LVS matches
+108 devices and 12 ports.
 
 ## Getting started
 
@@ -90,25 +106,29 @@ line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is lis
 |---|---|---|
 | `make sim-typ CODE=0000` | column bench at tt: the written MAC pattern, with count, output and error in LSB for every period | built |
 | `make corners CODE=1111` | the same at tt, ss and ff | built |
-| `make mismatch` | mismatch bench (counts 0, 8 and 16) and offset bench, 20 fixed seeds a code, summary in doc/mismatch_results.md | built |
-| `make test` | pytest, every configuration through `signoff run`, then signoff/pending | built |
+| `make mismatch` | mismatch bench (counts 0, 8 and 16) at tt, ss and ff, offset bench at tt and slew bench at tt, 20 fixed seeds a code, summary in doc/mismatch_results.md | built, not run on the present circuit |
+| `make crossings` | settle and loop at both codes, idle, phases and the offset bench's booster current at the six crossings, summary in doc/crossings.md | built, not run on the present circuit |
+| `make layout` | Magic script for the drawn column_core, then DRC, LVS and extraction through signoff | built |
+| `make test` | pytest, every configuration through `signoff run` side by side, then signoff/pending | built |
 | `make stimulus` | regenerates the column and mismatch stimulus from measure/pattern.py | built |
-| `make layout` | Magic script for the drawn column_core: DRC, LVS, extraction | not built yet (exits 1) |
 | `make model-fit`, `make model-run` | real-number SystemVerilog model, fitted from block runs and swept | not built yet (exits 1) |
 | `make datasheet` | datasheet and its plots | not built yet (exits 1) |
 
-A CODE that is not four binary digits stops make before anything runs.
+A CODE that is not four binary digits stops make before anything runs. The column has no control
+logic (the code is a static pin bus), so there is no RTL and no OpenROAD flow.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block: compute_cell, phase_generator, feedback_network, bias, amplifier, booster, column_core, nougat_column |
-| bench/ | plain ngspice decks (column, settle, idle, loop, offset, slew, mismatch) and their shared sources |
-| measure/ | the Python measurements that turn what a deck prints into figures, and the latch crossing bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements; tests/cases/ holds the inputs the project writes, tests/faults/ the planted fault |
-| doc/ | design notes, the design review table, CI time and mismatch results |
+| layout/ | column_core.tcl, the one Magic script that draws the core, and picture.py, which draws the layout's picture |
+| bench/ | plain ngspice decks (column, settle, idle, loop, offset, slew, phases, mismatch), their shared sources, and crossings.toml for make crossings |
+| measure/ | the Python measurements that turn what a deck prints into figures, the latch crossing bench, and the summaries of make mismatch and make crossings |
+| signoff/ | the sign-off configurations (nougat_column of kind models, column_core of kind analog), the locked limits and the pending list |
+| tests/ | pytest tests of the measurements; tests/cases/ holds the inputs the project writes, tests/faults/ the planted faults |
+| doc/ | design notes, the design review table, CI time, mismatch results and the layout's picture |
 
-The CI rows run without mismatch; the offset row and the project row on the booster's idle current
-draw 40 fixed mismatch seeds, and `make mismatch` records the count error with mismatch.
+The column_core ports VDD_TAIL and VDD_BOOST feed only the amplifier's tail source and the booster's
+copy, so the offset and slew benches read those two currents at a pin on the extracted core too.
+The column ties both to VDD.

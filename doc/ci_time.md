@@ -24,4 +24,10 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
-CI_RESULT
+`bash .ci/run` on a clean clone, with an empty HOME and CI=true, on this machine's 8 cores
+(2026-12-22): 32 min in all, of which `make test` took 1,907 s and 244 CPU-minutes. The two
+configurations run side by side. The longest runs are the column bench at code 0000 (about 15
+minutes each under the full load), the 48 samples of the count_error_mismatch row, and the slew
+bench on the extracted core (about 13 minutes). That is 2 minutes past the 30-minute ceiling, so
+it is listed in signoff/pending. On 2 cores the same 244 CPU-minutes would take about two hours,
+past the CI limit (estimated from the CPU time, not run).

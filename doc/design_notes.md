@@ -184,7 +184,15 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   fixed the old legs but broke the last gmin step with the stacks, so it was dropped.
 - **Booster turn-on misread at ff.** The activation edge kicks the booster's mirror node for about
   0.3 ns by more than half of its real swing, so the turn-on delay read 0.23 ns at ff. The measure
-  now takes the last half-swing crossing before the peak (3.5 ns there).
+  takes the last half-swing crossing before the peak.
+- **Inner nets of the extracted core.** The settle deck probed the mirror gate as
+  v(xdut.xcore.xbooster.mirror), which the extracted run rejects ("no such vector"), in .meas and
+  .control lines alike. Its flat name works there but not on the schematic. The turn-on is now read
+  as the booster copy's current at the core's own VDD_BOOST pin in the slew bench, which works on
+  both.
+- **Slew bench shortened.** The extracted core ran the 16-code slew bench in about 14 minutes. The
+  reset phase went from 300 to 150 ns and each step's hold from 600 to 300 ns, with the same figures
+  at tt on the schematic (boost ratio 3.437 both ways, step error 85.70 and 85.76%).
 - **ngspice names.** A parameter called `limit` stops ngspice with "Cannot compute substitute",
   because `limit` is a built-in function. The benches use `limit_time` and `reset_time`.
 - **Measures.** `meas find v(a,b)` is not accepted, and `meas param` can't read a `.param`. The
