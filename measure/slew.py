@@ -82,9 +82,11 @@ def compute(values):
         time, (out, boost) = read_real(folder / f"slew_{code}.txt", 2)
         rising.append(slew_rate(time, out, rise, rise + hold))
         falling.append(-slew_rate(time, out, fall, fall + hold))
-    # the pin current flows into the core, so the booster's added current is positive
-    delays = [turn_on_delay(time[window], boost[window], start)
-              for start in (rise, fall) for window in [(time < start + hold)]]
+    # turn-on at code 1111, the last file read; the pin current flows into the core
+    delays = []
+    for start in (rise, fall):
+        window = time < start + hold
+        delays.append(turn_on_delay(time[window], boost[window], start))
     if min(rising) <= 0 or min(falling) <= 0:
         raise MeasureError("a step went the wrong way")
     figures = {f"slew_rise_{code}_vus": rate / 1e6 for code, rate in enumerate(rising)}

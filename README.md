@@ -73,7 +73,8 @@ Project rows, from the same run (schematic unless marked):
 | Latch writes and AND read-backs at sf and fs, 1.08 and 1.32 V, -20 and 85 C | 0 | 0 |
 
 The booster lifts the rising slew from 11.0 V/us at code 0000 to 37.8 V/us at code 1111 at tt on
-the schematic (9.8 to 33.1 at ss, 12.5 to 41.5 at ff), and every step between neighbouring codes is
+the schematic (9.8 to 33.1 at ss, 12.5 to 41.5 at ff; `signoff sim signoff/nougat_column.toml slew`
+at each corner on 2026-12-22, before the bench's steps were shortened), and every step between neighbouring codes is
 positive in both directions at every corner. The steps are not even, so the stretch row on them
 (30%) is missed at 86 to 92%: the low codes step more than the high ones, where the boost fades as
 the column line nears VREF. On the extracted core the booster adds only about half of its
