@@ -82,6 +82,15 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   +4.9 mV down to -3.3 to +4.0 mV. Its gate capacitance on the column line is about 75 fF, inside the
   150 fF budget for every gate, switch and wire.
 
+- **Rising slew capped near 30 V/us.** After the first repair the rising slew still flattened above
+  code 1011 at tt and fell slightly at ff. The cascoded mirror can pull FIRST only to 0.26 to 0.30 V,
+  where the 16u driver still sank 23 to 41 uA, and the 2u x 3u mirror diode sat at 0.60 to 0.67 V,
+  which pushed xinn into triode so that xinp took part of the boosted tail. A 72-unit load gained
+  only 3%, and a wider booster mirror made ss worse, so both were rejected. The driver went to 8u
+  and the mirror to 3u x 2u (W/L 1.5), and the booster's sinks from 5.6 to 5.4 units, which also
+  fixed a late, small boost at ss (falling boost ratio 2.59). Sinks at 5.2 units overshot the rising
+  step error at ff (107%).
+
 ## Bias
 
 - **Reference cascode in triode at ff.** The IREF node sat at 0.17 V with an l=2u reference of W/L 2.
