@@ -8,6 +8,8 @@ CONFIG := signoff/nougat_column.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE ?= 0000
 SEEDS ?= 20
+# cores that signoff sim takes in the long outside-CI runs
+JOBS ?= $(shell nproc)
 CORE_VIEW := $(shell grep -Eq '^layout *=' $(CONFIG) && echo "extracted layout" || echo schematic)
 
 # make crossings: corner, then the supply and temperature set against it (none for the passives' corners)
@@ -52,24 +54,29 @@ corners: stimulus layout-gds
 
 mismatch: stimulus layout-gds
 	rm -rf build/mismatch
-	signoff sim $(CONFIG) mismatch --corner tt,ss,ff --samples $(SEEDS) --out build/mismatch/column
-	signoff sim $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/mismatch/offset
-	signoff sim $(CONFIG) slew --corner tt --samples $(SEEDS) --out build/mismatch/slew
+	signoff sim -j $(JOBS) $(CONFIG) mismatch --corner tt,ss,ff --samples $(SEEDS) --out build/mismatch/column
+	signoff sim -j $(JOBS) $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/mismatch/offset
+	signoff sim -j $(JOBS) $(CONFIG) slew --corner tt --samples $(SEEDS) --out build/mismatch/slew
 	$(PYTHON) -m measure.record build/mismatch "$(CORE_VIEW)" > doc/mismatch_results.md
 	cat doc/mismatch_results.md
 
+# Every crossing runs even where a row misses; the table lists the misses and the target then fails.
 crossings: stimulus layout-gds
 	rm -rf build/crossings
-	for crossing in $(CROSSINGS); do \
+	status=0; for crossing in $(CROSSINGS); do \
 	  IFS=: read -r corner supply temperature <<< "$$crossing"; \
 	  conditions=""; [ -z "$$supply" ] || conditions="--at vdd=$$supply --at temp=$$temperature"; \
 	  folder=build/crossings/$$corner$${supply:+_$$supply}$${temperature:+_$$temperature}; \
-	  signoff sim $(CROSSING_CONFIG) settle loop --corner $$corner $$conditions --at code=0,15 --out $$folder/core; \
-	  signoff sim $(CROSSING_CONFIG) idle phases --corner $$corner $$conditions --out $$folder/blocks; \
-	  signoff sim $(CROSSING_CONFIG) offset --corner $$corner $$conditions --at code=15 --samples 8 --out $$folder/offset; \
-	done
-	$(PYTHON) -m measure.crossing_table build/crossings "$(CORE_VIEW)" > doc/crossings.md
-	cat doc/crossings.md
+	  mkdir -p $$folder; \
+	  signoff sim -j $(JOBS) $(CROSSING_CONFIG) settle loop --corner $$corner $$conditions --at code=0,15 --out $$folder/core \
+	    > $$folder/core.log 2>&1 || status=1; \
+	  signoff sim -j $(JOBS) $(CROSSING_CONFIG) idle phases --corner $$corner $$conditions --out $$folder/blocks \
+	    > $$folder/blocks.log 2>&1 || status=1; \
+	  signoff sim -j $(JOBS) $(CROSSING_CONFIG) offset --corner $$corner $$conditions --at code=15 --samples 8 --out $$folder/offset \
+	    > $$folder/offset.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m measure.crossing_table build/crossings "$(CORE_VIEW)" > doc/crossings.md; \
+	cat doc/crossings.md; exit $$status
 
 # The configurations run side by side, so the cores stay busy while the longest runs finish.
 test: stimulus $(VENV) layout-gds

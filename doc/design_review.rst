@@ -200,12 +200,15 @@ signoff/column_core.toml`` with the drawn core extracted inside the schematic co
    * - L2
      - The drawn booster does not boost as its schematic does. In the slew bench on the extracted core
        the boost ratio is 1.61 to 2.08 against 3.32 to 3.44 on the schematic, the steps reach 133 to
-       135% of the linear step, and the added current reaches half its peak 30 to 34 ns after the
-       rising step (5 to 7 ns on the schematic).
+       135% of the linear step, and the added current reaches half its peak 14.6 ns after the rising
+       step and 22.8 ns after the falling one at tt (4.9 and 6.9 ns on the schematic; the first
+       reading, 30 to 34 ns, took the edge kick as its reference).
      - serious
      - Open. The side nodes and the booster's mirror carry 74 to 119 fF of wiring across the
        interdigitated banks, and 40 inner-node tracks of the shared stacks run beside them. One
-       six-device stack per leg unit, kept whole, would remove those tracks. Listed in
-       signoff/pending with the figures.
+       six-device stack per leg unit, kept whole, would remove those tracks. Lumped-capacitor runs
+       show that the side nodes' and the mirror's wiring each alone cost the rows, and doubling the
+       DCS current (attempt 1) helped the falling step but not the rising one, so it was not
+       adopted (doc/design_notes.md, Booster). Listed in signoff/pending with the figures.
      - rows boost_ratio, slew_monotonic and booster_delay in signoff/column_core.toml.
 

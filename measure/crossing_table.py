@@ -11,13 +11,15 @@ from measure.log import MeasureError, read_values
 
 # figures shown for each bench, and whether the worst sample is the largest or the smallest
 FIGURES = {
-    "settle": {"settle_ns": max, "booster_delay_ns": max},
+    "settle": {"settle_ns": max, "full_scale_error_lsb": None},
     "loop": {"phase_margin_reset_deg": min, "phase_margin_transfer_deg": min, "crossover_transfer_mhz": min},
     "idle": {"current_ratio": max, "current_1111_ua": max},
     "offset": {"offset_mv": None, "booster_idle_pct": max},
     "phases": {"gap_early_ns": min, "gap_transfer_ns": min, "gap_reset_ns": min, "clock_to_phi1_ns": max},
 }
 CONDITIONS = re.compile(r"^\* run at (?P<text>.+)$")
+ROW = re.compile(r"^row (?P<name>\S+), (?P<verdict>met|missed)\b(?P<rest>.*)$")
+LOGS = ("core", "blocks", "offset")  # what signoff sim printed for each crossing's three runs
 CODE = re.compile(r"_code_(?P<code>\d+)")
 SAMPLE = re.compile(r"_sample_\d+$")
 
@@ -36,7 +38,7 @@ def conditions(folder):
 def runs(root, bench):
     """{(conditions, code): [figures of each run or sample, None where one failed]}."""
     found = {}
-    for folder in sorted(Path(root).glob(f"*/spec/{bench}/*")):
+    for folder in sorted(Path(root).glob(f"*/*/spec/{bench}/*")):
         if not folder.is_dir():
             continue
         code = CODE.search(folder.name)
@@ -69,6 +71,22 @@ def table(bench, found):
     return lines + [""]
 
 
+def misses(root):
+    """Every row that signoff sim reported missed, from each crossing's logs; a missing or empty log raises."""
+    lines = []
+    for folder in sorted(path for path in Path(root).iterdir() if path.is_dir()):
+        for name in LOGS:
+            log = folder / f"{name}.log"
+            if not log.is_file():
+                raise MeasureError(f"no log at {log}")
+            rows = [ROW.match(line) for line in log.read_text(errors="replace").splitlines()]
+            rows = [row for row in rows if row]
+            if not rows:
+                raise MeasureError(f"{log} reports no row")
+            lines += [f"- {folder.name}: {row['name']}, missed{row['rest']}" for row in rows if row["verdict"] == "missed"]
+    return lines
+
+
 def main(argv):
     if len(argv) != 3 or not Path(argv[1]).is_dir():
         sys.exit("usage: python3 -m measure.crossing_table FOLDER VIEW (the folder that make crossings fills, and "
@@ -76,6 +94,7 @@ def main(argv):
     root, view = Path(argv[1]), argv[2]
     try:
         sections = {bench: runs(root, bench) for bench in FIGURES}
+        missed = misses(root)
     except MeasureError as error:
         sys.exit(f"crossing_table: {error}")
     empty = [bench for bench, found in sections.items() if not found]
@@ -90,6 +109,9 @@ def main(argv):
     print()
     for bench, found in sections.items():
         print("\n".join(table(bench, found)))
+    print("## Rows missed")
+    print()
+    print("\n".join(missed) if missed else "None: every row that signoff sim judged at a crossing was met.")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,8 @@ from measure.wave import crossing, read_real
 CODES = 16
 LOW, HIGH = 0.3, 0.7  # share of the step between which the slope is taken
 MINIMUM_BOOST = 0.1e-6  # amperes added by the booster at the top code
+REFERENCE = 20e-9  # seconds before the step over which the idle current is taken
+SUSTAIN = 2e-9  # seconds that the booster current must hold a level to count as its peak
 
 
 def slew_rate(time, volts, start, stop):
@@ -44,19 +46,38 @@ def slew_rate(time, volts, start, stop):
     return (HIGH - LOW) * step / (high - low)
 
 
+def sustained(time, values, width):
+    """Lowest and highest value within width around each sample: a spike shorter than width leaves them."""
+    first = np.searchsorted(time, time - width / 2)
+    last = np.searchsorted(time, time + width / 2, side="right")
+    low = np.array([values[a:b].min() for a, b in zip(first, last)])
+    high = np.array([values[a:b].max() for a, b in zip(first, last)])
+    return low, high
+
+
 def turn_on_delay(time, node, start):
-    """Time from start until the signal has moved half of its largest excursion from its value at start."""
+    """Time from start until the signal has moved half of its largest sustained excursion.
+
+    The excursion is taken from the median of the signal over the REFERENCE before start, and its
+    peak from the signal held for at least SUSTAIN, because the step's edge kicks the pin current
+    for a fraction of a ns, sometimes by more than the booster's own peak and at start itself.
+    """
+    before = (time >= start - REFERENCE) & (time < start)
+    if before.sum() < 4:
+        raise MeasureError("the booster current has too few samples before the step")
+    reference = np.median(node[before])
     after = time >= start
     if after.sum() < 4:
         raise MeasureError("the booster current has too few samples after the step")
-    time, node = time[after], node[after]
-    excursion = node - node[0]
-    peak = np.argmax(np.abs(excursion))
-    if abs(excursion[peak]) < MINIMUM_BOOST:
+    time, excursion = time[after], node[after] - reference
+    low, high = sustained(time, excursion, SUSTAIN)
+    rise, fall = np.argmax(low), np.argmin(high)
+    peak_index, peak = (rise, low[rise]) if low[rise] >= -high[fall] else (fall, high[fall])
+    if abs(peak) < MINIMUM_BOOST:
         raise MeasureError("the booster current never rises, so the booster did not turn on")
-    # The step's edge kicks the pin current for a fraction of a ns, so the last crossing before the peak counts.
-    half = excursion[peak] / 2
-    short = np.nonzero(np.abs(excursion[: peak + 1]) < abs(half))[0]
+    # the last crossing of half the peak before the peak, so that a kick above it counts for nothing
+    half = peak / 2
+    short = np.nonzero(np.abs(excursion[: peak_index + 1]) < abs(half))[0]
     return crossing(time, excursion, short[-1], half) - start if len(short) else 0.0
 
 

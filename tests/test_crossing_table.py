@@ -4,7 +4,7 @@ from measure import crossing_table
 
 
 def run(root, bench, name, corner, text):
-    folder = root / "a" / "spec" / bench / name
+    folder = root / "ss_1.32_-20" / "core" / "spec" / bench / name
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f"* run at {corner}\n.end\n")
     if text is not None:
@@ -35,7 +35,7 @@ def test_failed_run_is_written_down(tmp_path):
 
 def test_deck_without_its_corner_fails(tmp_path):
     run(tmp_path, "idle", "ss", "ss", "current_ratio = 1\ncurrent_1111_ua = 60\n")
-    (tmp_path / "a/spec/idle/ss/run.sp").write_text("title\n")
+    (tmp_path / "ss_1.32_-20/core/spec/idle/ss/run.sp").write_text("title\n")
     with pytest.raises(crossing_table.MeasureError):
         crossing_table.runs(tmp_path, "idle")
 
@@ -44,3 +44,28 @@ def test_missing_bench_fails(tmp_path):
     run(tmp_path, "idle", "ss", "ss, 1.08 V, -20 C", "current_ratio = 1\ncurrent_1111_ua = 60\n")
     with pytest.raises(SystemExit):
         crossing_table.main(["crossing_table", str(tmp_path), "schematic"])
+
+
+def logs(root, crossing, texts):
+    folder = root / crossing
+    folder.mkdir(parents=True)
+    for name, text in zip(crossing_table.LOGS, texts):
+        (folder / f"{name}.log").write_text(text)
+
+
+def test_missed_rows_listed_and_met_rows_left_out(tmp_path):
+    met = "row settle_1111, met on the schematic: 55 ns (at most 150) at ss\n"
+    logs(tmp_path, "ss_1.32_-20", [met, met, "row offset, missed on the schematic: 6.3 mV (at least -6, at most 6) at ss\n"])
+    logs(tmp_path, "ff_1.08_85", ["row phase_margin, missed on the schematic: 50 deg (at least 55) at ff\n", met, met])
+    lines = crossing_table.misses(tmp_path)
+    assert lines == ["- ff_1.08_85: phase_margin, missed on the schematic: 50 deg (at least 55) at ff",
+                     "- ss_1.32_-20: offset, missed on the schematic: 6.3 mV (at least -6, at most 6) at ss"]
+
+
+def test_missing_or_empty_log_fails(tmp_path):
+    logs(tmp_path, "ss_1.32_-20", ["row idle, met\n", "row idle, met\n"])
+    with pytest.raises(crossing_table.MeasureError):
+        crossing_table.misses(tmp_path)
+    (tmp_path / "ss_1.32_-20" / "offset.log").write_text("Traceback: the run crashed\n")
+    with pytest.raises(crossing_table.MeasureError):
+        crossing_table.misses(tmp_path)

@@ -173,6 +173,31 @@ def test_kick_at_the_edge_is_not_turn_on(sign):
     assert slew.turn_on_delay(time, node, 50e-9) == pytest.approx(4e-9, rel=0.01)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_larger_than_the_boost_at_the_step_itself(sign):
+    # the edge kicks 1.5 times the boost for 0.5 ns from the step's own sample; the half point is at 4 ns
+    time = np.linspace(0, 200e-9, 200001)
+    swing = np.where(time < 50e-9, 0, 1 - np.exp(-np.clip(time - 51e-9, 0, None) / (3e-9 / math.log(2))))
+    kick = np.where((time >= 50e-9) & (time < 50.5e-9), 1.5, 0)
+    node = 1e-7 + sign * 8e-6 * np.maximum(swing, kick)
+    assert slew.turn_on_delay(time, node, 50e-9) == pytest.approx(4e-9, rel=0.01)
+
+
+def test_later_boost_of_equal_height_is_timed_from_its_own_rise():
+    # a booster that waits 20 ns reads 20 ns plus its rise, not the kick's 0.5 ns
+    time = np.linspace(0, 200e-9, 200001)
+    swing = np.where(time < 70e-9, 0, 1 - np.exp(-np.clip(time - 70e-9, 0, None) / (3e-9 / math.log(2))))
+    kick = np.where((time >= 50e-9) & (time < 50.5e-9), 1.0, 0)
+    node = 8e-6 * np.maximum(swing, kick)
+    assert slew.turn_on_delay(time, node, 50e-9) == pytest.approx(23e-9, rel=0.01)
+
+
+def test_no_samples_before_the_step_fails():
+    time = np.linspace(50e-9, 200e-9, 2001)
+    with pytest.raises(MeasureError):
+        slew.turn_on_delay(time, 8e-6 * (time > 60e-9), 50e-9)
+
+
 def test_booster_that_never_moves_fails():
     time = np.linspace(0, 200e-9, 2001)
     with pytest.raises(MeasureError):

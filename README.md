@@ -78,9 +78,19 @@ at each corner on 2026-12-22, before the bench's steps were shortened), and ever
 positive in both directions at every corner. The steps are not even, so the stretch row on them
 (30%) is missed at 86 to 92%: the low codes step more than the high ones, where the boost fades as
 the column line nears VREF. On the extracted core the booster adds only about half of its
-schematic current and turns on in about 30 ns, so boost_ratio, slew_monotonic and booster_delay are
-missed there. These three rows and everything else still open are listed, with their reasons, in
-`signoff/pending`.
+schematic current and reaches half of it 14.6 ns after the rising step and 22.8 ns after the
+falling one at tt (`signoff sim signoff/column_core.toml slew --corner tt`, 2026-12-22), so
+boost_ratio, slew_monotonic and booster_delay are missed there. These three rows and everything
+else still open are listed, with their reasons, in `signoff/pending`.
+
+`make mismatch` (2026-12-22, schematic core, 20 fixed seeds a code; doc/mismatch_results.md) gives a
+worst count error of 0.23 LSB (ss) against 0.5 and no wrong count at any corner, an offset of 0.72
++/- 4.16 mV (mean +/- 3 sigma) at tt, and in the slew bench at tt a boost ratio of 2.96 to 3.71; the
+rising step error exceeds 100% in 13 of the 20 seeds (worst 211%), so the rising slew is not
+monotonic under mismatch. `make crossings` (2026-12-22, schematic core; doc/crossings.md) settles
+within 82 ns at both codes, keeps a phase margin of at least 70 degrees and the PHI1E-to-PHI1 and
+PHI1-to-PHI2 gaps at least 1.08 ns at all six crossings, but the offset's mean +/- 3 sigma of 8
+seeds reaches 6.3 to 7.7 mV there. Both misses are in `signoff/pending`.
 
 The layout (doc/column_core_layout.png, drawn by `make layout` and pictured by layout/picture.py)
 is 213 x 72 um. It holds a common-centroid input pair with dummies, both booster leg banks
@@ -107,8 +117,8 @@ line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is lis
 |---|---|---|
 | `make sim-typ CODE=0000` | column bench at tt: the written MAC pattern, with count, output and error in LSB for every period | built |
 | `make corners CODE=1111` | the same at tt, ss and ff | built |
-| `make mismatch` | mismatch bench (counts 0, 8 and 16) at tt, ss and ff, offset bench at tt and slew bench at tt, 20 fixed seeds a code, summary in doc/mismatch_results.md | built, not run on the present circuit |
-| `make crossings` | settle and loop at both codes, idle, phases and the offset bench's booster current at the six crossings, summary in doc/crossings.md | built, not run on the present circuit |
+| `make mismatch` | mismatch bench (counts 0, 8 and 16) at tt, ss and ff, offset bench at tt and slew bench at tt, 20 fixed seeds a code, summary in doc/mismatch_results.md; `JOBS=4` sets the cores that signoff sim takes (all by default) | built, run on 2026-12-22 |
+| `make crossings` | settle and loop at both codes, idle, phases and the offset bench (8 seeds) at the six crossings, summary and rows missed in doc/crossings.md; fails when a row is missed; `JOBS` as above | built, run on 2026-12-22 |
 | `make layout` | Magic script for the drawn column_core, then DRC, LVS and extraction through signoff | built |
 | `make test` | pytest, every configuration through `signoff run` side by side, then signoff/pending | built |
 | `make stimulus` | regenerates the column and mismatch stimulus from measure/pattern.py | built |

@@ -91,6 +91,12 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   fixed a late, small boost at ss (falling boost ratio 2.59). Sinks at 5.2 units overshot the rising
   step error at ff (107%).
 
+- **Offset at the crossings.** With 8 seeds a crossing, mean +/- 3 sigma of the offset reaches 6.3 to
+  7.7 mV at all six crossings (make crossings, 2026-12-22, schematic core), against 4.9 mV with 20
+  seeds at tt (make mismatch). The specification states the 6 mV at the typical corner; the
+  crossings are the project's own check. The pair's area is the lever, inside the column line's
+  150 fF budget. Not mended yet; listed in signoff/pending.
+
 ## Bias
 
 - **Reference cascode in triode at ff.** The IREF node sat at 0.17 V with an l=2u reference of W/L 2.
@@ -147,6 +153,30 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   mismatch, because the residual current is a difference of the DCS tail and the sinks. Switching
   mismatch off one group at a time put about 13% on the VBN and VBP generators, 12% on the sinks,
   6% on the tail, pair and mirror, and 7% on the legs and diodes.
+
+- **Rising steps under mismatch.** In make mismatch (slew bench, tt, 20 seeds, schematic core, run
+  of 2026-12-22) the rising step error exceeds 100% in 13 of 20 seeds (worst 211%) and the falling
+  one in 2 (worst 118%), while the boost ratio stays at 2.96 to 3.71. Without mismatch the rising
+  error is already 86%, because the rising slew flattens against the output stage's ceiling at the
+  high codes, so a few percent of spread in the per-code slew reverses a step. The booster block
+  alone showed no reversal in 40 samples, so the spread comes from the output stage and the bias
+  around it. Not mended yet; listed in signoff/pending.
+- **Drawn booster: where the turn-on goes.** Lumped capacitors on the schematic core show (copies of
+  the slew bench's tt deck cut to codes 0000 and 1111, run in ngspice on 2026-12-22, not kept) the
+  cost of each wiring load: 75 fF on each side node and 120 fF on the mirror give a boost ratio of
+  1.70 and a turn-on of 17 to 21 ns (the extracted core reads 1.82 in `signoff sim
+  signoff/column_core.toml slew --corner tt`, and 14.6 and 22.8 ns by the present measure), the
+  mirror's 120 fF alone 2.88 and 11 ns, the side nodes' alone 3.03 and 11 ns once the DCS current is
+  doubled. Neither the side nodes nor the mirror alone sets the miss, so a layout that shortens only
+  one of them can't meet booster_delay. The mirror's wiring spans both banks (a 184 um track under
+  the bank row), because every leg's drain meets there.
+- **More DCS current on the drawn core (attempt on boost_ratio and slew_monotonic).** Tail and sinks
+  doubled (18 uA, 10.8 units), residual diodes doubled so that the held boost stays the same, and
+  the booster mirror at 6u x 0.25u: on the schematic the ratio rose to 3.59 and the turn-on fell to
+  2.8 and 4.5 ns, but the longer rows raised the side nodes' wiring from 74 and 77 to 96 and 107 fF,
+  and on the extracted core (the same two-code deck) the rising ratio fell from 1.82 to 1.73 while
+  the falling one rose to 2.75 and the turn-on went to 13.3 and 15.6 ns (14.6 and 22.8 before). Not
+  adopted: the rising direction got worse and power would grow by about 11 uW.
 
 ## Layout
 
@@ -209,3 +239,11 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
 - **wrdata file names.** A control-loop variable in a file name needs braces (`slew_{$value}.txt`).
 - **Venv stamp.** The Makefile first marked the venv as built by touching `.venv/bin/python`, a
   link, so it touched the interpreter behind it. A stamp file `.venv/installed` marks it now.
+- **Booster turn-on misread by a large edge kick.** The transfer edge kicks the booster's pin
+  current by up to 12 uA for under a nanosecond, at the step's own sample. The measure took its
+  reference at that sample and its peak from the raw current, so it read 0.1 ns where the booster
+  turned on after 13 ns, and 32.5 ns where the half point lay at 22.8 ns. The reference is now the
+  median over the 20 ns before the step, and the peak the highest level held for 2 ns.
+- **Crossings table.** It looked for runs one folder too high, asked the settle bench for the
+  turn-on figure that moved to the slew bench, and make crossings stopped at the first missed row.
+  Every crossing now runs, the table lists the rows missed, and the target fails after writing it.
