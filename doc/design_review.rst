@@ -207,8 +207,11 @@ signoff/column_core.toml`` with the drawn core extracted inside the schematic co
      - Open. The side nodes and the booster's mirror carry 74 to 119 fF of wiring across the
        interdigitated banks, and 40 inner-node tracks of the shared stacks run beside them. One
        six-device stack per leg unit, kept whole, would remove those tracks. Lumped-capacitor runs
-       show that the side nodes' and the mirror's wiring each alone cost the rows, and doubling the
-       DCS current (attempt 1) helped the falling step but not the rising one, so it was not
-       adopted (doc/design_notes.md, Booster). Listed in signoff/pending with the figures.
+       show that the side nodes' and the mirror's wiring each alone cost the rows. Three booster
+       attempts (more DCS current, sinks at 0.55, stacks of three) reached a ratio of 3.23 on the
+       extracted core only where the schematic's rising steps grew to 211%: the rising slew
+       flattens at 40 to 46 V/us because the boost fades as the column line nears VREF. None was
+       adopted; a boost that lasts through the slew is an architecture change, to be reviewed
+       before it is built (doc/design_notes.md, Booster). Listed in signoff/pending.
      - rows boost_ratio, slew_monotonic and booster_delay in signoff/column_core.toml.
 

@@ -170,13 +170,30 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   doubled. Neither the side nodes nor the mirror alone sets the miss, so a layout that shortens only
   one of them can't meet booster_delay. The mirror's wiring spans both banks (a 184 um track under
   the bank row), because every leg's drain meets there.
-- **More DCS current on the drawn core (attempt on boost_ratio and slew_monotonic).** Tail and sinks
-  doubled (18 uA, 10.8 units), residual diodes doubled so that the held boost stays the same, and
-  the booster mirror at 6u x 0.25u: on the schematic the ratio rose to 3.59 and the turn-on fell to
-  2.8 and 4.5 ns, but the longer rows raised the side nodes' wiring from 74 and 77 to 96 and 107 fF,
-  and on the extracted core (the same two-code deck) the rising ratio fell from 1.82 to 1.73 while
-  the falling one rose to 2.75 and the turn-on went to 13.3 and 15.6 ns (14.6 and 22.8 before). Not
-  adopted: the rising direction got worse and power would grow by about 11 uW.
+- **Attempts on the drawn booster's boost ratio and steps.** Each was drawn by the layout script,
+  passed DRC and LVS, and ran on the extracted core in a copy of the slew bench's tt deck cut to
+  codes 0000 and 1111, and on the schematic in `signoff sim signoff/nougat_column.toml slew settle
+  --corner tt` (2026-12-22, in scratch copies of the repository). Figures are rising and falling
+  boost ratio, then turn-on, on the extracted core; the extracted core as it stands reads 1.82 and
+  1.85, and 14.6 and 22.8 ns.
+  1. DCS tail and sinks doubled (18 uA, 10.8 units), residual diodes doubled so that the held boost
+     stays the same, booster mirror 6u x 0.25u: 1.73 and 2.75, 13.3 and 15.6 ns. The longer rows
+     raised the side nodes' wiring from 74 and 77 to 96 and 107 fF.
+  2. The same tail with sinks at 0.55 of it (9.9 units) and the diodes kept: 2.51 and 2.44, 9.9 and
+     19.1 ns; on the schematic the steps reach 126% and the output overshoots by 0.13 V at code
+     1111.
+  3. As 2 with every leg and diode a stack of three: 3.23 and 4.13, 6.2 and 14.2 ns, so the ratio
+     would be met; on the schematic the steps reach 211%. Stacks of three with the present DCS give
+     2.60 and 2.68, 8.9 and 17.3 ns, and 114% on the schematic.
+  None was adopted. The schematic's rising slew flattens at 40 to 46 V/us from code 0111 whatever
+  the booster adds: a 90-unit output load gave 46 V/us, a 3u x 1u or 6u x 2u first-stage mirror 43 to 44,
+  a short driver 40 to 42. With the device currents saved, the boost peaks 3 ns after the step (24
+  uA), charges the tail and mirror nodes first, and fades once the column line is within about 100
+  mV of VREF, where the weak-inversion DCS pair is balanced again; the first-stage mirror then
+  carries only 14 uA into Cc. The rising curve is therefore concave, and a booster strong enough to
+  give 2.9 on the extracted core steps by over twice the linear step at the low codes. Meeting both
+  needs a boost that lasts through the slew (a DCS pair with a wider linear range, for one), which
+  changes the booster's architecture and is reviewed before it is built.
 
 ## Layout
 
