@@ -36,12 +36,12 @@ range is 1.08 to 1.32 V and the temperature range -20 to 85 C.
 ## Results
 
 The schematic figures come from transistor-level ngspice runs with every block as its schematic,
-made by `signoff run signoff/nougat_column.toml` (a clean clone through `.ci/run` on 2026-12-22). The extracted figures come from
-`signoff run signoff/column_core.toml` in the same run, which simulates the drawn and extracted
-column_core inside the schematic column. Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow
-passives) and ff (1.32 V, 85 C, fast passives), both codes where the row asks. The CI corners carry
-no mismatch; the offset and booster-idle rows draw 40 fixed mismatch seeds and the
-count_error_mismatch row 8 seeds a code at every corner.
+made by `signoff run signoff/nougat_column.toml` (a clean clone of commit 5498b10 through `.ci/run`
+on 2026-12-22). The extracted figures come from `signoff run signoff/column_core.toml` in the same
+run, which simulates the drawn and extracted column_core inside the schematic column. Corners: tt
+(1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32 V, 85 C, fast passives), both codes
+where the row asks. The CI corners carry no mismatch; the offset and booster-idle rows draw 40 fixed
+mismatch seeds and the count_error_mismatch row 8 seeds a code at every corner.
 
 | Row | Limit | Schematic, worst | Extracted core, worst |
 |---|---|---|---|
@@ -67,7 +67,7 @@ Project rows, from the same run (schematic unless marked):
 | Settling at ss, 1.32 V, -20 C, code 1111 | 150 ns | 55.7 ns |
 | Slew steps, every step positive and under twice the linear step | 100% | 92% (ff); 135% extracted, missed |
 | Slew at code 1111 over code 0000, worse direction | at least 2.9 | 3.32 (ff); 1.75 extracted (ss), missed |
-| Booster turn-on, added current at half its peak | 10 ns | 7.2 ns (ss); 33.9 ns extracted (ss), missed |
+| Booster turn-on, added current at half its peak | 10 ns | 7.2 ns (ss); 22.8 ns extracted (tt), missed |
 | Phase gaps PHI1E to PHI1 and PHI1 to PHI2 | at least 1 ns | 1.32 and 1.30 ns (ff) |
 | S2 open after the CLK fall (activations fall at 5 ns) | 4 ns | 3.25 ns (ss) |
 | Latch writes and AND read-backs at sf and fs, 1.08 and 1.32 V, -20 and 85 C | 0 | 0 |

@@ -24,10 +24,10 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
-`bash .ci/run` on a clean clone, with an empty HOME and CI=true, on this machine's 8 cores
-(2026-12-22): 32 min in all, of which `make test` took 1,907 s and 244 CPU-minutes. The two
-configurations run side by side. The longest runs are the column bench at code 0000 (about 15
-minutes each under the full load), the 48 samples of the count_error_mismatch row, and the slew
-bench on the extracted core (about 13 minutes). That is 2 minutes past the 30-minute ceiling, so
-it is listed in signoff/pending. On 2 cores the same 244 CPU-minutes would take about two hours,
-past the CI limit (estimated from the CPU time, not run).
+`bash .ci/run` on a clean clone of commit 5498b10, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-22): 19.4 min in all, of which `make test` took 1,156 s.
+The two configurations run side by side; their spec checks took 1,066 s (nougat_column) and 932 s
+(column_core, whose slew bench on the extracted core is the longest single run). An earlier run of
+the same benches on commit 484eaf8 took 32 min on the same machine; what else ran beside it was
+not recorded. The landing CI of the previous stop reported 2,632 s, so the 30-minute ceiling
+is not shown to hold where CI lands; that stays in signoff/pending.
