@@ -20,12 +20,12 @@ xcasf FIRST CASCODE FIRSTSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
 * pulling FIRST down after the slew and the output overshoots, so its gate area is kept small.
 * Its W/L of 1.5 keeps MIRROR low enough at the boosted current that xinn stays saturated and
 * xinp steals little of the tail while the output rises. Its threshold mismatch is the largest
-* share of the input offset (1.5 mV sigma at 3u x 2u against 0.47 for the pair), so the area is
-* as large as the rising slew allows.
-* 13.5 um2 at W/L 1.5, two fingers for a common centroid
-xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=4.5u l=3u ng=2
+* share of the input offset (1.5 mV sigma against 0.47 mV for the pair), but a larger mirror pushed
+* the rising steps past slew_monotonic at ff.
+* small gate, W/L for boosted headroom
+xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
 * matches xmirm
-xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=4.5u l=3u ng=2
+xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
 
 * cascode level
 * one unit of VBP

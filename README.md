@@ -84,14 +84,13 @@ boost_ratio, slew_monotonic and booster_delay are missed there. These three rows
 else still open are listed, with their reasons, in `signoff/pending`.
 
 `make mismatch` (2026-12-22, schematic core, 20 fixed seeds a code; doc/mismatch_results.md) gives a
-worst count error of 0.17 LSB (ss) against 0.5 and no wrong count at any corner, an offset of 0.71
-+/- 3.26 mV (mean +/- 3 sigma) at tt, and in the slew bench at tt a boost ratio of 2.84 to 3.33; the
-rising step error exceeds 100% in 17 of the 20 seeds (worst 221%), so the rising slew is not
-monotonic under mismatch, and that is listed in `signoff/pending`. `make crossings` (2026-12-22,
-schematic core; doc/crossings.md) settles within 79 ns at both codes, keeps a phase margin of at
-least 65 degrees and the PHI1E-to-PHI1 and PHI1-to-PHI2 gaps at least 1.08 ns, and holds the
-offset's mean +/- 3 sigma of 8 seeds to 3.2 to 4.5 mV at all six crossings: every row it judges is
-met.
+worst count error of 0.23 LSB (ss) against 0.5 and no wrong count at any corner, an offset of 0.72
++/- 4.16 mV (mean +/- 3 sigma) at tt, and in the slew bench at tt a boost ratio of 2.96 to 3.71; the
+rising step error exceeds 100% in 13 of the 20 seeds (worst 211%), so the rising slew is not
+monotonic under mismatch. `make crossings` (2026-12-22, schematic core; doc/crossings.md) settles
+within 82 ns at both codes, keeps a phase margin of at least 70 degrees and the PHI1E-to-PHI1 and
+PHI1-to-PHI2 gaps at least 1.08 ns at all six crossings, but the offset's mean +/- 3 sigma of 8
+seeds reaches 6.3 to 7.7 mV there. Both misses are in `signoff/pending`.
 
 The layout (doc/column_core_layout.png, drawn by `make layout` and pictured by layout/picture.py)
 is 213 x 72 um. It holds a common-centroid input pair with dummies, both booster leg banks

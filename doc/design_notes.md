@@ -98,15 +98,17 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   drains at FIRST (0.52 V) and MIRROR (0.29 V). A lower W/L gave 3.9 mV of mean + 3 sigma (3u x 4u,
   2u x 4u) but cut the rising boost ratio to 2.79 and 2.31 at tt, because MIRROR rises with the
   boosted current and pushes xinn into triode. 4.5u x 3u keeps W/L 1.5: 4.38 mV in one finger, with
-  a boost ratio of 3.07 and steps of 98% at ff (slew, settle and loop at ss and ff, same day). In
-  two fingers a side for a common centroid it reads 4.86 mV on the schematic and 5.57 mV on the
-  extracted core (`signoff sim signoff/column_core.toml offset --corner tt`), against 5.26 and 5.995
-  mV before. The 3 mV aim needs the systematic 1 mV gone (the pair's drains at equal voltage, a
-  change of topology) and the mirror's share halved again.
-- **Offset at the crossings.** With 8 seeds a crossing, mean +/- 3 sigma of the offset reached 6.3
-  to 7.7 mV at all six crossings with the 3u x 2u mirror (make crossings, 2026-12-22, schematic
-  core), against the 6 mV that the specification states at tt. With the 4.5u x 3u mirror the same
-  run reads 3.2 to 4.5 mV, and every row that it judges is met.
+  a boost ratio of 3.07 and steps of 98% at ff. In two fingers a side for a common centroid it read
+  4.86 mV on the schematic and 5.57 mV on the extracted core, against 5.26 and 5.995 mV, but CI on a
+  clean clone of commit 5a1a9f1 found its rising steps at 103.9% of the linear step at ff, past
+  slew_monotonic's 100%. The mirror went back to 3u x 2u. The offset needs the systematic 1 mV gone
+  (the pair's drains at equal voltage, a change of topology) before the mirror's share can be traded
+  against the rising slew.
+- **Offset at the crossings.** With 8 seeds a crossing, mean +/- 3 sigma of the offset reaches 6.3
+  to 7.7 mV at all six crossings (make crossings, 2026-12-22, schematic core), against the 6 mV that
+  the specification states at tt (4.9 mV with 20 seeds there). The 4.5u x 3u mirror above brought it
+  to 3.2 to 4.5 mV in the same run, but was taken back for the rising steps. Not mended; listed in
+  signoff/pending.
 
 ## Bias
 
@@ -166,13 +168,13 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   6% on the tail, pair and mirror, and 7% on the legs and diodes.
 
 - **Rising steps under mismatch.** In make mismatch (slew bench, tt, 20 seeds, schematic core,
-  2026-12-22) the rising step error exceeded 100% in 13 of 20 seeds (worst 211%) and the falling one
-  in 2 (worst 118%), with the boost ratio at 2.96 to 3.71. With the 4.5u x 3u first-stage mirror the
-  same run gives 17 of 20 (worst 221%) and 2 (worst 114%), and a boost ratio of 2.84 to 3.33, under
-  2.9 in 2 seeds. Without mismatch the rising error is already 86 to 98%, because the rising slew
-  flattens at the high codes (Booster, attempts below), so a few percent of spread in the per-code
-  slew reverses a step. The booster block alone showed no reversal in 40 samples, so the spread
-  comes from the amplifier and the bias around it. Not mended yet; listed in signoff/pending.
+  2026-12-22) the rising step error exceeds 100% in 13 of 20 seeds (worst 211%) and the falling one
+  in 2 (worst 118%), while the boost ratio stays at 2.96 to 3.71 (17 of 20 seeds, worst 221%, with
+  the 4.5u x 3u first-stage mirror that was tried for the offset). Without mismatch the rising error
+  is already 86 to 92%, because the rising slew flattens at the high codes (attempts below), so a
+  few percent of spread in the per-code slew reverses a step. The booster block alone showed no
+  reversal in 40 samples, so the spread comes from the amplifier and the bias around it. Not mended
+  yet; listed in signoff/pending.
 - **Drawn booster: where the turn-on goes.** Lumped capacitors on the schematic core show (copies of
   the slew bench's tt deck cut to codes 0000 and 1111, run in ngspice on 2026-12-22, not kept) the
   cost of each wiring load: 75 fF on each side node and 120 fF on the mirror give a boost ratio of
