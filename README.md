@@ -36,7 +36,7 @@ range is 1.08 to 1.32 V and the temperature range -20 to 85 C.
 ## Results
 
 The schematic figures come from transistor-level ngspice runs with every block as its schematic,
-made by `signoff run signoff/nougat_column.toml` (a clean clone of commit 5498b10 through `.ci/run`
+made by `signoff run signoff/nougat_column.toml` (a clean clone of commit b68e0b3 through `.ci/run`
 on 2026-12-22). The extracted figures come from `signoff run signoff/column_core.toml` in the same
 run, which simulates the drawn and extracted column_core inside the schematic column. Corners: tt
 (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32 V, 85 C, fast passives), both codes

@@ -24,10 +24,10 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
-`bash .ci/run` on a clean clone of commit 5498b10, with an empty HOME and CI=true, on this machine's
-8 cores with nothing else running (2026-12-22): 19.4 min in all, of which `make test` took 1,156 s.
-The two configurations run side by side; their spec checks took 1,066 s (nougat_column) and 932 s
-(column_core, whose slew bench on the extracted core is the longest single run). An earlier run of
-the same benches on commit 484eaf8 took 32 min on the same machine; what else ran beside it was
-not recorded. The landing CI of the previous stop reported 2,632 s, so the 30-minute ceiling
-is not shown to hold where CI lands; that stays in signoff/pending.
+`bash .ci/run` on a clean clone of commit b68e0b3, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-22): 18.0 min in all, of which `make test` took 1,075 s.
+The two configurations run side by side; their spec checks took 986 s (nougat_column) and 868 s
+(column_core). The same benches took 19.4 min on commit 5498b10 the same day, and 32 min on commit
+484eaf8 on the same machine, where what else ran beside it was not recorded. The landing CI of the
+previous stop reported 2,632 s, so the 30-minute ceiling is not shown to hold where CI lands; that
+stays in signoff/pending.
