@@ -18,7 +18,7 @@ FIGURES = {
     "phases": {"gap_early_ns": min, "gap_transfer_ns": min, "gap_reset_ns": min, "clock_to_phi1_ns": max},
 }
 CONDITIONS = re.compile(r"^\* run at (?P<text>.+)$")
-ROW = re.compile(r"^row (?P<name>\S+), (?P<verdict>met|missed)\b(?P<rest>.*)$")
+ROW = re.compile(r"^row (?P<name>\S+), (?P<verdict>.+)$")  # met, missed, not measured, ...
 LOGS = ("core", "blocks", "offset")  # what signoff sim printed for each crossing's three runs
 CODE = re.compile(r"_code_(?P<code>\d+)")
 SAMPLE = re.compile(r"_sample_\d+$")
@@ -72,7 +72,10 @@ def table(bench, found):
 
 
 def misses(root):
-    """Every row that signoff sim reported missed, from each crossing's logs; a missing or empty log raises."""
+    """Every row that signoff sim did not report met (missed, not measured), from each crossing's logs.
+
+    A missing log, or one that reports no row, raises.
+    """
     lines = []
     for folder in sorted(path for path in Path(root).iterdir() if path.is_dir()):
         for name in LOGS:
@@ -83,7 +86,8 @@ def misses(root):
             rows = [row for row in rows if row]
             if not rows:
                 raise MeasureError(f"{log} reports no row")
-            lines += [f"- {folder.name}: {row['name']}, missed{row['rest']}" for row in rows if row["verdict"] == "missed"]
+            lines += [f"- {folder.name}: {row['name']}, {row['verdict']}" for row in rows
+                      if not re.match(r"met\b", row["verdict"])]
     return lines
 
 

@@ -62,6 +62,13 @@ def test_missed_rows_listed_and_met_rows_left_out(tmp_path):
                      "- ss_1.32_-20: offset, missed on the schematic: 6.3 mV (at least -6, at most 6) at ss"]
 
 
+def test_row_not_measured_is_listed(tmp_path):
+    met = "row settle_1111, met on the schematic: 55 ns (at most 150) at ss\n"
+    extracted = "row offset, met: 5.57 mV (at least -6, at most 6) at tt\n"
+    logs(tmp_path, "ff_1.08_85", ["row phase_margin, not measured: 2 of 2 runs gave no value\n", met, extracted])
+    assert crossing_table.misses(tmp_path) == ["- ff_1.08_85: phase_margin, not measured: 2 of 2 runs gave no value"]
+
+
 def test_missing_or_empty_log_fails(tmp_path):
     logs(tmp_path, "ss_1.32_-20", ["row idle, met\n", "row idle, met\n"])
     with pytest.raises(crossing_table.MeasureError):
