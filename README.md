@@ -79,7 +79,8 @@ positive in both directions at every corner. The steps are not even, so the stre
 (30%) is missed at 86 to 92%: the low codes step more than the high ones, where the boost fades as
 the column line nears VREF. On the extracted core the booster adds only about half of its
 schematic current and reaches half of it 14.6 ns after the rising step and 22.8 ns after the
-falling one at tt (`signoff sim signoff/column_core.toml slew --corner tt`, 2026-12-22), so
+falling one at tt (the waveforms of `signoff sim signoff/column_core.toml slew --corner tt`,
+2026-12-22, read by the present turn-on measure; 22.8 ns also in the CI run above), so
 boost_ratio, slew_monotonic and booster_delay are missed there. These three rows and everything
 else still open are listed, with their reasons, in `signoff/pending`.
 
