@@ -1,0 +1,178 @@
+"""Fit the column model's figures from the slew, loop, offset and noise runs of one corner.
+
+    python3 -m model.fit CORNER VDD VIEW SLEW LOOP OFFSET [NOISE] > model/parameters_CORNER.json
+
+Each step of the slew bench gives its code's slew rate (the 30 to 70% slope, as measure/slew.py
+takes it), and a least-squares fit of the model's own transition to the waveform gives the dead time
+and the recovery time. The fit weighs every sample by the inverse of its distance from the final
+value plus the 0.25 LSB band, so the tail that sets the settling time counts as much as the slew.
+"""
+
+import itertools
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from measure import loop as loop_measure
+from measure import offset as offset_measure
+from measure.column import STEPS, VREF
+from measure.log import MeasureError, need, read_values
+from measure.slew import slew_rate, turn_on_delay
+from measure.wave import read_real
+from model.equations import Loop, Slew, transition
+
+CELLS = 16
+BAND_LSB = 0.25
+SETTLED_FROM = 0.8  # share of the hold after which the output counts as settled
+EDGE = 5e-9  # seconds kept clear of the next step's edge
+BEFORE = (15e-9, 6e-9)  # window before a step, clear of the phase switches, for its start level
+GRID = 0.25e-9
+DEAD_LIMIT = 30e-9
+RECOVERY_LIMIT = 50e-9
+DEAD_STARTS = (0.5, 2.0, 4.0)  # ns
+RECOVERY_STARTS = tuple(range(-10, 21, 3))  # ns
+LANDING_STARTS = (0.0, 0.5, 1.0)
+
+
+def step_levels(time, volts, start, hold):
+    """Level before the step and the settled level after it."""
+    before = (time >= start - BEFORE[0]) & (time <= start - BEFORE[1])
+    after = (time >= start + SETTLED_FROM * hold) & (time <= start + hold - EDGE)
+    if before.sum() < 3 or after.sum() < 3:
+        raise MeasureError("the waveform has too few samples around a step")
+    return float(np.median(volts[before])), float(np.mean(volts[after]))
+
+
+def fit_step(time, volts, start, hold, loop, unboosted, turn_on, band):
+    """(Slew, rms residual in volts) of the step that starts at start."""
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("the waveform holds samples that are not numbers")
+    rate = abs(slew_rate(time, volts, start, start + hold))
+    first, final = step_levels(time, volts, start, hold)
+    grid = np.arange(start, start + hold - EDGE, GRID)
+    reference = np.interp(grid, time, volts)
+    weight = 1 / (np.abs(reference - final) + band)
+
+    # dead and recovery times in ns, so that the solver's steps suit every figure
+    def slew_of(figures):
+        dead, recovery, landing = figures
+        return Slew(rate, unboosted or rate, turn_on, float(dead) * 1e-9, float(recovery) * 1e-9, float(landing))
+
+    def residual(figures):
+        slew = slew_of(figures)
+        model = np.array([transition(first, final, moment - start, slew, loop) for moment in grid])
+        return (model - reference) * weight
+
+    # the cost has many local minima in the recovery, so the solver starts from the best of a coarse grid
+    starts = itertools.product(DEAD_STARTS, RECOVERY_STARTS, LANDING_STARTS)
+    start_figures = min(starts, key=lambda figures: np.sum(residual(figures) ** 2))
+    lower, upper = [0, -RECOVERY_LIMIT * 1e9, 0], [DEAD_LIMIT * 1e9, RECOVERY_LIMIT * 1e9, 1]
+    fitted = least_squares(residual, start_figures, bounds=(lower, upper), diff_step=1e-3)
+    if not fitted.success:
+        raise MeasureError(f"the step fit did not converge: {fitted.message}")
+    slew = slew_of(fitted.x)
+    error = np.array([transition(first, final, moment - start, slew, loop) for moment in grid]) - reference
+    return slew, float(np.sqrt(np.mean(error**2))), first, final
+
+
+def loop_figures(values, name):
+    crossover = need(values, f"crossover_{name}_mhz") * 1e6
+    margin = need(values, f"phase_margin_{name}_deg")
+    loop = Loop.from_crossover(crossover, margin)
+    return loop, {"crossover_hz": crossover, "margin_deg": margin, "unity_rad_s": loop.unity, "lag_s": loop.lag}
+
+
+def slew_codes(folder):
+    codes = sorted(int(path.stem.split("_")[1]) for path in Path(folder).glob("slew_*.txt"))
+    if 0 not in codes:
+        raise MeasureError(f"no code-0000 step in {folder}")
+    return codes
+
+
+def fit_corner(corner, vdd, view, slew_folder, loop_folder, offset_folder, noise_folder=None):
+    """Every figure the model reads, with the runs that gave them."""
+    band = BAND_LSB * vdd / STEPS
+    loop_values = read_values(Path(loop_folder) / "run.log")
+    transfer, transfer_figures = loop_figures(loop_measure.compute(loop_values, Path(loop_folder)), "transfer")
+    _, reset_figures = loop_figures(loop_measure.compute(loop_values, Path(loop_folder)), "reset")
+    offset = offset_measure.compute(read_values(Path(offset_folder) / "run.log"))["offset_mv"] / 1e3
+    noise = 0.0
+    if noise_folder:
+        noise = need(read_values(Path(noise_folder) / "post.log"), "noise_uv_rms") * 1e-6
+
+    slew_values = read_values(Path(slew_folder) / "run.log")
+    rise, fall = need(slew_values, "step_rise"), need(slew_values, "step_fall")
+    if fall <= rise:
+        raise MeasureError("the falling step does not come after the rising one")
+    hold = fall - rise
+    codes = slew_codes(slew_folder)
+
+    # booster turn-on from the top code's booster current
+    time, (_, boost) = read_real(Path(slew_folder) / f"slew_{codes[-1]}.txt", 2)
+    turn_on = {}
+    for name, start in (("rise", rise), ("fall", fall)):
+        window = time < start + hold
+        turn_on[name] = turn_on_delay(time[window], boost[window], start) if codes[-1] > 0 else 0.0
+
+    figures, steps = {}, []
+    for code in codes:
+        time, (out, _) = read_real(Path(slew_folder) / f"slew_{code}.txt", 2)
+        entry = {}
+        for name, start in (("rise", rise), ("fall", fall)):
+            unboosted = figures[0][f"rate_{name}"] if code else None
+            slew, residual, first, final = fit_step(time, out, start, hold, transfer, unboosted, turn_on[name] if code else 0.0, band)
+            entry |= {f"rate_{name}": slew.rate, f"dead_{name}": slew.dead, f"recovery_{name}": slew.recovery, f"landing_{name}": slew.landing, f"residual_{name}_mv": residual * 1e3}
+            steps.append((name, first, final))
+        figures[code] = entry
+    highs = [final for name, _, final in steps if name == "rise"]
+    lows = [final for name, _, final in steps if name == "fall"]
+    gain_error = (np.mean(highs) - np.mean(lows)) / (CELLS * vdd / STEPS) - 1
+
+    return {
+        "generator": "model/fit.py",
+        "corner": corner,
+        "view": view,
+        "runs": {"slew": str(slew_folder), "loop": str(loop_folder), "offset": str(offset_folder), "noise": str(noise_folder) if noise_folder else None},
+        "vdd": vdd,
+        "vref": VREF,
+        "offset_v": offset,
+        "gain_error": float(gain_error),
+        "noise_v_rms": noise,
+        "loop": {"transfer": transfer_figures, "reset": reset_figures},
+        "turn_on_s": turn_on,
+        "codes": {str(code): entry for code, entry in figures.items()},
+    }
+
+
+def model_lines(parameters):
+    """The parameters file that model/nougat_column.sv reads: one "name index value" a line."""
+    lines = [f"vdd 0 {parameters['vdd']:.9g}", f"vref 0 {parameters['vref']:.9g}", f"offset 0 {parameters['offset_v']:.9g}",
+             f"gain_error 0 {parameters['gain_error']:.9g}", f"noise 0 {parameters['noise_v_rms']:.9g}"]
+    for index, phase in enumerate(("transfer", "reset")):
+        loop = parameters["loop"][phase]
+        lines += [f"unity {index} {loop['unity_rad_s']:.9g}", f"lag {index} {loop['lag_s']:.9g}"]
+    for index, name in enumerate(("rise", "fall")):
+        lines.append(f"turn_on {index} {parameters['turn_on_s'][name]:.9g}")
+    for code, entry in parameters["codes"].items():
+        for figure in ("rate", "dead", "recovery", "landing"):
+            for name in ("rise", "fall"):
+                lines.append(f"{figure}_{name} {int(code)} {entry[f'{figure}_{name}']:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    if len(sys.argv) not in (7, 8):
+        sys.exit("usage: python3 -m model.fit CORNER VDD VIEW SLEW LOOP OFFSET [NOISE]")
+    corner, vdd, view, *folders = sys.argv[1:]
+    try:
+        parameters = fit_corner(corner, float(vdd), view, *folders)
+    except MeasureError as error:
+        sys.exit(f"model fit: {error}")
+    print(json.dumps(parameters, indent=1))
+
+
+if __name__ == "__main__":
+    main()
