@@ -97,8 +97,29 @@ layout-gds:
 layout: layout-gds
 	signoff run signoff/column_core.toml --only drc,lvs,pex
 
-model-fit model-run datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# The fit runs the core's block benches on the drawn and extracted core, outside CI. The extracted
+# core misses its slew rows, so signoff sim's verdict does not stop the fit; a missing run does.
+CORNER ?= tt
+# mismatch samples whose mean is the model's offset
+MODEL_SEEDS ?= 8
+MODEL_CONFIG := bench/model_fit.toml
+MODEL_VIEW := extracted column_core in the schematic column ($(MODEL_CONFIG))
+
+model-fit: layout-gds $(VENV)
+	rm -rf build/model/fit/$(CORNER)
+	signoff sim -j $(JOBS) $(MODEL_CONFIG) slew loop noise --corner $(CORNER) --at code=15 --out build/model/fit/$(CORNER) \
+	  || echo "make model-fit: a row was missed or a run failed; the fit stops if a run it needs is missing"
+	signoff sim -j $(JOBS) $(MODEL_CONFIG) offset --corner $(CORNER) --at code=15 --samples $(MODEL_SEEDS) --out build/model/fit/$(CORNER)/offset \
+	  || echo "make model-fit: a row was missed or a run failed; the fit stops if a run it needs is missing"
+	$(PYTHON) -m model.fit $(CORNER) "$(MODEL_VIEW)" build/model/fit/$(CORNER) > build/model/parameters_$(CORNER).json
+	mv build/model/parameters_$(CORNER).json model/parameters_$(CORNER).json
+
+model-run: $(VENV)
+	test -s model/parameters_$(CORNER).json || { echo "make model-run: run make model-fit CORNER=$(CORNER) first" >&2; exit 1; }
+	$(PYTHON) -m model.run model/parameters_$(CORNER).json build/model/run doc
+
+datasheet: $(VENV)
+	$(PYTHON) -m measure.datasheet --out doc
 
 clean:
 	rm -rf build

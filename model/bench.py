@@ -36,11 +36,19 @@ SIMULATION_LIMIT = 3600  # seconds for one ngspice run
 MODEL_STEPS = (150e-9 + 5e-9, 300e-9)  # the testbench's slew run: first step and hold
 
 
-def top_level(folder):
-    """The column's top level without its own includes, which the netlist replaces."""
-    lines = (ROOT / "spice/nougat_column.spice").read_text().splitlines()
+def top_level(folder, netlist):
+    """The column's top level, including the schematic of every cell that the netlist lacks."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M))
+    lines = []
+    for line in (ROOT / "spice/nougat_column.spice").read_text().splitlines():
+        if line.lower().startswith(".include"):
+            cell = Path(line.split()[1]).stem
+            if cell.lower() in {name.lower() for name in defined}:
+                continue
+            line = f".include {ROOT / 'spice' / line.split()[1]}"
+        lines.append(line)
     path = folder / "nougat_column_top.spice"
-    path.write_text("\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n")
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -115,7 +123,7 @@ def main():
         sys.exit("model bench: run it under signoff, which gives SIGNOFF_HEADER and SIGNOFF_NETLIST")
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    top = top_level(folder)
+    top = top_level(folder, netlist)
     try:
         # the long transistor period runs beside the block runs
         settle = start(folder, "settle", deck(BLOCKS["settle"], header, netlist, top, vdd))

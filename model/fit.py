@@ -1,20 +1,22 @@
 """Fit the column model's figures from the slew, loop, offset and noise runs of one corner.
 
-    python3 -m model.fit CORNER VDD VIEW SLEW LOOP OFFSET [NOISE] > model/parameters_CORNER.json
+    python3 -m model.fit CORNER VIEW ROOT > model/parameters_CORNER.json
 
 Each step of the slew bench gives its code's slew rate (the 30 to 70% slope, as measure/slew.py
-takes it), and a least-squares fit of the model's own transition to the waveform gives the dead time
-and the recovery time. The fit weighs every sample by the inverse of its distance from the final
+takes it), and a fit of the model's own transition to the waveform gives the dead time
+and the recovery time, and the landing. The fit weighs every sample by the inverse of its distance from the final
 value plus the 0.25 LSB band, so the tail that sets the settling time counts as much as the slew.
 """
 
 import itertools
 import json
+from datetime import datetime, timezone
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import minimize
 
 from measure import loop as loop_measure
 from measure import offset as offset_measure
@@ -32,9 +34,9 @@ BEFORE = (15e-9, 6e-9)  # window before a step, clear of the phase switches, for
 GRID = 0.25e-9
 DEAD_LIMIT = 30e-9
 RECOVERY_LIMIT = 50e-9
-DEAD_STARTS = (0.5, 2.0, 4.0)  # ns
-RECOVERY_STARTS = tuple(range(-10, 21, 3))  # ns
-LANDING_STARTS = (0.0, 0.5, 1.0)
+DEAD_STARTS = (0.5, 1.5, 2.5, 3.5, 5.0)  # ns
+RECOVERY_STARTS = tuple(np.arange(-10, 20.1, 1.5))  # ns
+LANDING_STARTS = (0.0, 0.25, 0.5, 0.75, 1.0)
 
 
 def step_levels(time, volts, start, hold):
@@ -69,8 +71,10 @@ def fit_step(time, volts, start, hold, loop, unboosted, turn_on, band):
     # the cost has many local minima in the recovery, so the solver starts from the best of a coarse grid
     starts = itertools.product(DEAD_STARTS, RECOVERY_STARTS, LANDING_STARTS)
     start_figures = min(starts, key=lambda figures: np.sum(residual(figures) ** 2))
-    lower, upper = [0, -RECOVERY_LIMIT * 1e9, 0], [DEAD_LIMIT * 1e9, RECOVERY_LIMIT * 1e9, 1]
-    fitted = least_squares(residual, start_figures, bounds=(lower, upper), diff_step=1e-3)
+    # the cost is piecewise smooth, so a simplex search suits it better than gradients
+    bounds = [(0, DEAD_LIMIT * 1e9), (-RECOVERY_LIMIT * 1e9, RECOVERY_LIMIT * 1e9), (0, 1)]
+    fitted = minimize(lambda figures: np.sum(residual(figures) ** 2), start_figures, method="Nelder-Mead", bounds=bounds,
+                      options={"xatol": 1e-3, "fatol": 1e-12, "maxiter": 2000})
     if not fitted.success:
         raise MeasureError(f"the step fit did not converge: {fitted.message}")
     slew = slew_of(fitted.x)
@@ -98,7 +102,9 @@ def fit_corner(corner, vdd, view, slew_folder, loop_folder, offset_folder, noise
     loop_values = read_values(Path(loop_folder) / "run.log")
     transfer, transfer_figures = loop_figures(loop_measure.compute(loop_values, Path(loop_folder)), "transfer")
     _, reset_figures = loop_figures(loop_measure.compute(loop_values, Path(loop_folder)), "reset")
-    offset = offset_measure.compute(read_values(Path(offset_folder) / "run.log"))["offset_mv"] / 1e3
+    # several mismatch samples give their mean, the systematic offset
+    offset_folders = offset_folder if isinstance(offset_folder, list) else [offset_folder]
+    offset = np.mean([offset_measure.compute(read_values(Path(folder) / "run.log"))["offset_mv"] for folder in offset_folders]) / 1e3
     noise = 0.0
     if noise_folder:
         noise = need(read_values(Path(noise_folder) / "post.log"), "noise_uv_rms") * 1e-6
@@ -135,10 +141,10 @@ def fit_corner(corner, vdd, view, slew_folder, loop_folder, offset_folder, noise
         "generator": "model/fit.py",
         "corner": corner,
         "view": view,
-        "runs": {"slew": str(slew_folder), "loop": str(loop_folder), "offset": str(offset_folder), "noise": str(noise_folder) if noise_folder else None},
+        "runs": {"slew": str(slew_folder), "loop": str(loop_folder), "offset": [str(folder) for folder in offset_folders], "noise": str(noise_folder) if noise_folder else None},
         "vdd": vdd,
         "vref": VREF,
-        "offset_v": offset,
+        "offset_v": float(offset),
         "gain_error": float(gain_error),
         "noise_v_rms": noise,
         "loop": {"transfer": transfer_figures, "reset": reset_figures},
@@ -163,13 +169,40 @@ def model_lines(parameters):
     return "\n".join(lines) + "\n"
 
 
+def run_folders(root, bench, corner):
+    """The folders that signoff sim left for a bench at a corner, one a mismatch sample."""
+    found = [path for path in sorted(Path(root).glob(f"spec/{bench}/{corner}*")) if path.is_dir()]
+    if not found:
+        raise MeasureError(f"no {bench} run at {corner} under {root}")
+    return found
+
+
+def run_folder(root, bench, corner):
+    found = run_folders(root, bench, corner)
+    if len(found) != 1:
+        raise MeasureError(f"expected one {bench} run at {corner} under {root}, found {len(found)}")
+    return found[0]
+
+
+def run_supply(folder):
+    """The supply that a signoff deck set for its corner."""
+    match = re.search(r"^\.param vdd=([-+0-9.eE]+)", (Path(folder) / "run.sp").read_text(), re.M)
+    if not match:
+        raise MeasureError(f"no supply in {folder}/run.sp")
+    return float(match[1])
+
+
 def main():
-    if len(sys.argv) not in (7, 8):
-        sys.exit("usage: python3 -m model.fit CORNER VDD VIEW SLEW LOOP OFFSET [NOISE]")
-    corner, vdd, view, *folders = sys.argv[1:]
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 -m model.fit CORNER VIEW ROOT (the --out folder of signoff sim)")
+    corner, view, root = sys.argv[1:]
     try:
-        parameters = fit_corner(corner, float(vdd), view, *folders)
-    except MeasureError as error:
+        slew, loop, noise = (run_folder(root, bench, corner) for bench in ("slew", "loop", "noise"))
+        offset = run_folders(Path(root) / "offset", "offset", corner)
+        parameters = fit_corner(corner, run_supply(slew), view, slew, loop, offset, noise)
+        parameters["generator"] = f"make model-fit CORNER={corner} (signoff sim of the slew, loop, noise and offset benches, then model/fit.py)"
+        parameters["date"] = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    except (MeasureError, OSError) as error:
         sys.exit(f"model fit: {error}")
     print(json.dumps(parameters, indent=1))
 

@@ -209,6 +209,33 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   needs a boost that lasts through the slew (a DCS pair with a wider linear range, for one), which
   changes the booster's architecture and is reviewed before it is built.
 
+## Model
+
+- **No overshoot in a slew-then-settle model.** The first model slewed until the error fell to the
+  slew rate times the loop's time constant and then decayed. At code 1111 the rising output
+  overshoots its final value by about 0.1 V (2.5 LSB) at 181 ns in the slew bench at tt, because
+  the first stage recovers on the idle tail after the boost, so that model could not follow it. The
+  model now slews on past the handover by a fitted recovery time, and enters the two-pole loop at a
+  fitted share of the slew rate (the landing), which also gives the soft landing of the falling
+  step. Fitted on the schematic slew runs of the clean-clone CI run of 63b5c1e, the model's full-scale settling at
+  code 1111 came within 0.7, 2.3 and 1.0% of the settle bench at tt, ss and ff.
+- **Fit stuck in seconds.** The first least-squares fit took the dead and recovery times in seconds,
+  so its finite-difference steps were about 15 ns and it stopped far from the answer. The fit now
+  works in nanoseconds, starts from the best point of a coarse grid because the cost has local
+  minima in the recovery, and finishes with a simplex search, since the cost is only piecewise
+  smooth. On a synthetic step it returns the dead time, recovery and landing it was made with.
+- **Boosted falling step never slewed.** A rule that a step the loop can follow does not slew was
+  applied at the boosted rate too. At 58.5 V/us the loop's handover error (0.68 V at tt) exceeds the
+  whole step, so the model's falling step went linear at once and its boost ratio read 2.81 against
+  the transistors' 5.29. The rule now applies at the unboosted rate only.
+- **Model and its Python twin apart at ff.** The SystemVerilog model lacked the landing share that
+  the fit used, so at ff (71 degrees, a ringing closed loop) it settled in 63.5 ns where the fit's
+  equations gave 56.9. A test now runs the model in Icarus and holds it to the Python equations
+  within 1 uV.
+- **Icarus limits.** Icarus 13 rejects a string-keyed associative array, chained string methods and
+  a `case` on strings (it aborts at run time). The model reads its figures as "name index value"
+  lines through an if-else chain.
+
 ## Layout
 
 - **Generator fingers under 0.3 um.** A 0.2 um NMOS finger with its gate contact on top gave 140 M1.d,
