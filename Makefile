@@ -107,7 +107,7 @@ MODEL_VIEW := extracted column_core in the schematic column ($(MODEL_CONFIG))
 
 model-fit: layout-gds $(VENV)
 	rm -rf build/model/fit/$(CORNER)
-	signoff sim -j $(JOBS) $(MODEL_CONFIG) slew loop noise --corner $(CORNER) --at code=15 --out build/model/fit/$(CORNER) \
+	signoff sim -j $(JOBS) $(MODEL_CONFIG) slew loop noise model --corner $(CORNER) --at code=15 --out build/model/fit/$(CORNER) \
 	  || echo "make model-fit: a row was missed or a run failed; the fit stops if a run it needs is missing"
 	signoff sim -j $(JOBS) $(MODEL_CONFIG) offset --corner $(CORNER) --at code=15 --samples $(MODEL_SEEDS) --out build/model/fit/$(CORNER)/offset \
 	  || echo "make model-fit: a row was missed or a run failed; the fit stops if a run it needs is missing"

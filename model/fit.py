@@ -3,8 +3,8 @@
     python3 -m model.fit CORNER VIEW ROOT > model/parameters_CORNER.json
 
 Each step of the slew bench gives its code's slew rate (the 30 to 70% slope, as measure/slew.py
-takes it), and a fit of the model's own transition to the waveform gives the dead time
-and the recovery time, and the landing. The fit weighs every sample by the inverse of its distance from the final
+takes it, less the unboosted part of a late booster), and a fit of the model's own transition to
+the waveform gives the dead time, the recovery time and the landing. The fit weighs every sample by the inverse of its distance from the final
 value plus the 0.25 LSB band, so the tail that sets the settling time counts as much as the slew.
 """
 
@@ -22,7 +22,7 @@ from measure import loop as loop_measure
 from measure import offset as offset_measure
 from measure.column import STEPS, VREF
 from measure.log import MeasureError, need, read_values
-from measure.slew import slew_rate, turn_on_delay
+from measure.slew import HIGH, LOW, slew_rate, turn_on_delay
 from measure.wave import read_real
 from model.equations import Loop, Slew, transition
 
@@ -37,6 +37,7 @@ RECOVERY_LIMIT = 50e-9
 DEAD_STARTS = (0.5, 1.5, 2.5, 3.5, 5.0)  # ns
 RECOVERY_STARTS = tuple(np.arange(-10, 20.1, 1.5))  # ns
 LANDING_STARTS = (0.0, 0.25, 0.5, 0.75, 1.0)
+SEARCHES = 3  # simplex searches, from the best grid points
 
 
 def step_levels(time, volts, start, hold):
@@ -46,6 +47,20 @@ def step_levels(time, volts, start, hold):
     if before.sum() < 3 or after.sum() < 3:
         raise MeasureError("the waveform has too few samples around a step")
     return float(np.median(volts[before])), float(np.mean(volts[after]))
+
+
+def boosted_rate(slope, unboosted, turn_on, distance):
+    """The boosted rate that gives the measured 30 to 70% slope after turn_on at the unboosted rate.
+
+    Where the booster turns on late, the unboosted part reaches into the 30 to 70% window, so the
+    slope there is slower than the boosted rate itself.
+    """
+    early = unboosted * turn_on
+    low, high = LOW * distance, HIGH * distance
+    if early <= low or early >= high or slope <= unboosted:
+        return slope
+    remaining = (high - low) / slope - (early - low) / unboosted
+    return (high - early) / remaining if remaining > 0 else slope
 
 
 def fit_step(time, volts, start, hold, loop, unboosted, turn_on, band):
@@ -58,10 +73,12 @@ def fit_step(time, volts, start, hold, loop, unboosted, turn_on, band):
     reference = np.interp(grid, time, volts)
     weight = 1 / (np.abs(reference - final) + band)
 
-    # dead and recovery times in ns, so that the solver's steps suit every figure
+    boosted = boosted_rate(rate, unboosted or rate, turn_on, abs(final - first))
+
+    # times in ns, so that the solver's steps suit every figure
     def slew_of(figures):
         dead, recovery, landing = figures
-        return Slew(rate, unboosted or rate, turn_on, float(dead) * 1e-9, float(recovery) * 1e-9, float(landing))
+        return Slew(boosted, unboosted or boosted, turn_on, float(dead) * 1e-9, float(recovery) * 1e-9, float(landing))
 
     def residual(figures):
         slew = slew_of(figures)
@@ -70,11 +87,12 @@ def fit_step(time, volts, start, hold, loop, unboosted, turn_on, band):
 
     # the cost has many local minima in the recovery, so the solver starts from the best of a coarse grid
     starts = itertools.product(DEAD_STARTS, RECOVERY_STARTS, LANDING_STARTS)
-    start_figures = min(starts, key=lambda figures: np.sum(residual(figures) ** 2))
+    ranked = sorted(starts, key=lambda figures: np.sum(residual(figures) ** 2))
     # the cost is piecewise smooth, so a simplex search suits it better than gradients
     bounds = [(0, DEAD_LIMIT * 1e9), (-RECOVERY_LIMIT * 1e9, RECOVERY_LIMIT * 1e9), (0, 1)]
-    fitted = minimize(lambda figures: np.sum(residual(figures) ** 2), start_figures, method="Nelder-Mead", bounds=bounds,
-                      options={"xatol": 1e-3, "fatol": 1e-12, "maxiter": 2000})
+    searches = [minimize(lambda figures: np.sum(residual(figures) ** 2), start_figures, method="Nelder-Mead", bounds=bounds,
+                         options={"xatol": 1e-3, "fatol": 1e-12, "maxiter": 2000}) for start_figures in ranked[:SEARCHES]]
+    fitted = min(searches, key=lambda search: search.fun)
     if not fitted.success:
         raise MeasureError(f"the step fit did not converge: {fitted.message}")
     slew = slew_of(fitted.x)

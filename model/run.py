@@ -169,7 +169,9 @@ def page(table, summary, edges, counts, picture):
         "",
         "Each cell starts from a settled reset and transfers for 800 ns. The error is the settled output "
         "against VREF + (n - 2.5) LSB, and the settling time runs from the clock's fall to the last exit "
-        "from the 0.25 LSB band, as the settle bench measures it.",
+        "from the 0.25 LSB band, as the settle bench measures it. The rate column takes both phases as "
+        "long as the slowest transfer, so it is an upper bound: the reset phase, the phase gaps and the "
+        "sampling that follows are not in it.",
         "",
         "| Code | Worst error (LSB) | Slowest settling (ns) | At count | Rate with equal phases (MS/s) |",
         "|---|---|---|---|---|",

@@ -9,7 +9,7 @@ from measure.log import MeasureError
 from measure.settle import settle_time
 from model import bench, run
 from model.equations import Loop, Slew, transition
-from model.fit import fit_corner, fit_step, model_lines
+from model.fit import boosted_rate, fit_corner, fit_step, model_lines
 
 CROSSOVER = 10e6
 BAND = 0.01
@@ -199,3 +199,12 @@ def test_top_level_takes_the_schematic_of_every_cell_the_netlist_lacks(tmp_path)
     assert "column_core" not in names and "feedback_network" not in names
     assert {"compute_cell", "phase_generator", "bias", "amplifier", "booster"} <= names
     assert all(Path(include).is_absolute() for include in includes)
+
+
+def test_boosted_rate_takes_out_a_late_unboosted_part():
+    # 0.5 V step, 10 V/us for 20 ns (0.2 V) then 30 V/us: 0.15 to 0.2 V takes 5 ns, 0.2 to 0.35 V takes 5 ns
+    slope = 0.2 / 10e-9
+    assert boosted_rate(slope, 10e6, 20e-9, 0.5) == pytest.approx(30e6)
+    # a booster on before the 30% point leaves the slope as it is
+    assert boosted_rate(slope, 10e6, 5e-9, 0.5) == slope
+    assert boosted_rate(8e6, 10e6, 20e-9, 0.5) == 8e6

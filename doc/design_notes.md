@@ -232,6 +232,16 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   the fit used, so at ff (71 degrees, a ringing closed loop) it settled in 63.5 ns where the fit's
   equations gave 56.9. A test now runs the model in Icarus and holds it to the Python equations
   within 1 uV.
+- **Late booster read as a slow slew.** On the extracted core at ss the booster turns on 15.6 ns
+  after the step, so the 30 to 70% slope (16.6 V/us) mixes the unboosted 10 V/us with the boosted
+  rate. With that slope as its boosted rate the model settled in 49.4 ns against the transistors'
+  58.9 ns (16%, model bench on the extracted core in a local `make test` of commit 7344b8a). The fit
+  now takes the boosted rate that gives the measured slope once the unboosted part is taken out,
+  and starts three simplex searches from the best grid points. That gives 1.9% there, on the same
+  runs. Freeing the boosted rate in the fit matched as well (1.4%), but it moved the model's own
+  slope away from the transistors'. The booster fault then read a model boost ratio of 3.01 to
+  3.11 and was not caught. With the calibrated rate the faulty core reads 2.73 to 2.87 and the
+  healthy one 3.32 to 3.44 (`signoff sim signoff/nougat_column.toml model`, tt, ss and ff, schematic).
 - **Icarus limits.** Icarus 13 rejects a string-keyed associative array, chained string methods and
   a `case` on strings (it aborts at run time). The model reads its figures as "name index value"
   lines through an if-else chain.
