@@ -118,8 +118,10 @@ model-run: $(VENV)
 	test -s model/parameters_$(CORNER).json || { echo "make model-run: run make model-fit CORNER=$(CORNER) first" >&2; exit 1; }
 	$(PYTHON) -m model.run model/parameters_$(CORNER).json build/model/run doc
 
+# where the signoff runs under build/signoff were made, named in every figure's caption
+DATASHEET_SOURCE ?= the last make test in this tree
 datasheet: $(VENV)
-	$(PYTHON) -m measure.datasheet --out doc
+	$(PYTHON) -m measure.datasheet --out doc --source "$(DATASHEET_SOURCE)"
 
 clean:
 	rm -rf build

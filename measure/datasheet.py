@@ -168,8 +168,8 @@ def limit_text(spec):
 class Run:
     """The last signoff run of one configuration."""
 
-    def __init__(self, signoff_root, root, name):
-        self.name, self.folder = name, Path(signoff_root) / name
+    def __init__(self, signoff_root, root, name, source="the last make test in this tree"):
+        self.name, self.folder, self.source = name, Path(signoff_root) / name, source
         report = load_json(self.folder / "report.json")
         if report.get("name") != name or not isinstance(report.get("verdict"), str):
             fail(f"{self.folder / 'report.json'} names no verdict of a run of {name}")
@@ -194,7 +194,7 @@ class Run:
 
     def label(self):
         return (f"{self.name} run ({self.view}) with verdict {self.verdict}, report.json written {self.time} "
-                f"(sha256 {self.digest})")
+                f"(sha256 {self.digest}), from {self.source}")
 
     def short(self):
         return f"{self.name} ({self.view}), {self.verdict}, {self.time}"
@@ -583,7 +583,7 @@ def model_rows(schematic):
 def write(args):
     root, out = Path(args.root), Path(args.out)
     signoff_root = Path(args.signoff_root or root / "build" / "signoff")
-    schematic, extracted = (Run(signoff_root, root, name) for name in CONFIGS)
+    schematic, extracted = (Run(signoff_root, root, name, args.source) for name in CONFIGS)
     model = Model(args.model_root or root / "build" / "model" / "run", root, args.parameters)
     layout = root / "doc" / "column_core_layout.png"
     if not layout.is_file():
@@ -653,6 +653,7 @@ def main(argv=None):
     parser.add_argument("--model-root", help="folder of the model run (default ROOT/build/model/run)")
     parser.add_argument("--parameters", help="model parameters (default: the file summary.json names)")
     parser.add_argument("--out", default="doc", help="folder for datasheet.md and its plots")
+    parser.add_argument("--source", default="the last make test in this tree", help="where the signoff runs were made")
     args = parser.parse_args(argv)
     try:
         print(f"wrote {write(args)}")

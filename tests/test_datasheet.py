@@ -312,3 +312,9 @@ def test_garbled_report_fails(tmp_path):
     (tmp_path / "signoff" / "nougat_column" / "report.json").write_text('{"name": "nougat_column"')
     with pytest.raises(SystemExit, match="not JSON"):
         datasheet.main(args)
+
+
+def test_run_label_names_where_the_runs_were_made(tmp_path):
+    root = signoff_tree(tmp_path / "signoff")
+    run = datasheet.Run(root, ROOT, "nougat_column", "the clean-clone CI run of commit abc1234")
+    assert run.label().endswith("from the clean-clone CI run of commit abc1234")

@@ -36,8 +36,8 @@ range is 1.08 to 1.32 V and the temperature range -20 to 85 C.
 ## Results
 
 The schematic figures come from transistor-level ngspice runs with every block as its schematic,
-made by `signoff run signoff/nougat_column.toml` (a clean clone of commit b68e0b3 through `.ci/run`
-on 2026-12-22). The extracted figures come from `signoff run signoff/column_core.toml` in the same
+made by `signoff run signoff/nougat_column.toml` (a clean clone of commit f77035a through `.ci/run`
+on 2026-12-22, which gave the same transistor figures as the run of b68e0b3 before it). The extracted figures come from `signoff run signoff/column_core.toml` in the same
 run, which simulates the drawn and extracted column_core inside the schematic column. Corners: tt
 (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32 V, 85 C, fast passives), both codes
 where the row asks. The CI corners carry no mismatch; the offset and booster-idle rows draw 40 fixed
@@ -54,7 +54,7 @@ mismatch seeds and the count_error_mismatch row 8 seeds a code at every corner.
 | Phase margin, booster idle, reset and transfer | 55 deg | 71.1 deg (ff) | 63.7 deg (ff) |
 | Average power, code 1111 at 2.5 MS/s, tt | 300 uW | 155 uW | |
 | Slew steps over the 16 codes (stretch) | 30% | 86 to 92%, missed | 132 to 135%, missed |
-| Model against transistors | 10% | not built yet | |
+| Model against transistors, full-scale settling at code 1111 | 10% | 2.14% (ss) | |
 
 Project rows, from the same run (schematic unless marked):
 
@@ -71,6 +71,7 @@ Project rows, from the same run (schematic unless marked):
 | Phase gaps PHI1E to PHI1 and PHI1 to PHI2 | at least 1 ns | 1.32 and 1.30 ns (ff) |
 | S2 open after the CLK fall (activations fall at 5 ns) | 4 ns | 3.25 ns (ss) |
 | Latch writes and AND read-backs at sf and fs, 1.08 and 1.32 V, -20 and 85 C | 0 | 0 |
+| The model's slew at code 1111 over code 0000, worse direction | at least 2.9 | 3.32 (ff) |
 
 The booster lifts the rising slew from 11.0 V/us at code 0000 to 37.8 V/us at code 1111 at tt on
 the schematic (9.8 to 33.1 at ss, 12.5 to 41.5 at ff; `signoff sim signoff/nougat_column.toml slew`
@@ -83,6 +84,23 @@ falling one at tt (the waveforms of `signoff sim signoff/column_core.toml slew -
 2026-12-22, read by the present turn-on measure; 22.8 ns also in the CI run above), so
 boost_ratio, slew_monotonic and booster_delay are missed there. These three rows and everything
 else still open are listed, with their reasons, in `signoff/pending`.
+
+The real-number model (model/nougat_column.sv, in Icarus) moves the output through a dead time, a
+slew at the unboosted rate until the booster is on, a slew at the code's rate that runs past the
+linear handover by a recovery time, and the two-pole closed loop of the phase's crossover and phase
+margin. Its figures are fitted from the slew, loop and offset benches of one corner (model/fit.py).
+The model bench of the CI run above fits it at each corner on the schematic column and compares its
+full-scale settling at code 1111 with the transistors': 55.7 against 55.2 ns at tt, 52.9 against
+54.1 at ss and 56.9 against 56.2 at ff (0.89, 2.14 and 1.25%). Its own boost ratio is 3.32 to 3.44,
+and with the booster fault planted it falls to 2.73 to 2.87, so that fault is caught through the
+model too (`signoff sim signoff/nougat_column.toml model` on a patched copy, 2026-12-22). On the
+extracted core, `make model-fit` runs the same bench (bench/model_fit.toml, outside CI because the extracted
+settle run is long) and gave 0.62, 1.91 and 0.66% at tt, ss and ff (2026-12-22). `make model-run` with the tt parameters
+fitted on the extracted core (doc/model_run.md, 2026-12-22) settles every count within 68 ns at
+every code, and its 100,000-period random-MAC records at 0000 and 1111 give an error of +0.030 LSB
+mean, 0.015 LSB sigma and 0.093 LSB worst at both codes, because every period settles well inside
+its phase. The datasheet (doc/datasheet.md, `make datasheet`) holds the tables and plots of the CI
+run above and of the model run.
 
 `make mismatch` (2026-12-22, schematic core, 20 fixed seeds a code; doc/mismatch_results.md) gives a
 worst count error of 0.23 LSB (ss) against 0.5 and no wrong count at any corner, an offset of 0.72
@@ -124,9 +142,9 @@ line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is lis
 | `make layout` | Magic script for the drawn column_core, then DRC, LVS and extraction through signoff | built |
 | `make test` | pytest, every configuration through `signoff run` side by side, then signoff/pending | built |
 | `make stimulus` | regenerates the column and mismatch stimulus from measure/pattern.py | built |
-| `make model-fit CORNER=tt` | slew, loop and noise benches and 8 offset seeds on the extracted core at one corner (bench/model_fit.toml), then the model's fit into model/parameters_CORNER.json; also runs the model bench on the extracted core and prints its agreement; `JOBS` as above | built, tt run on 2026-12-22 |
+| `make model-fit CORNER=tt` | slew, loop and noise benches and 8 offset seeds on the extracted core at one corner (bench/model_fit.toml), then the model's fit into model/parameters_CORNER.json; also runs the model bench on the extracted core and prints its agreement; `JOBS` as above | built, run at tt, ss and ff on 2026-12-22; the tt file is committed |
 | `make model-run CORNER=tt` | the model in Icarus with model/parameters_CORNER.json: every count at every code, 100,000 random-MAC periods at 0000 and 1111, summary in doc/model_run.md with doc/model_histogram.png, records in build/model/run/ | built, run on 2026-12-22 |
-| `make datasheet` | doc/datasheet.md and its plots (doc/datasheet_*.png) from the last `signoff run` of both configurations and the model run; stops when an input is missing | built |
+| `make datasheet` | doc/datasheet.md and its plots (doc/datasheet_*.png) from the last `signoff run` of both configurations under build/signoff and the model run; `DATASHEET_SOURCE` names where those runs were made; stops when an input is missing | built, run on 2026-12-22 on the CI run of f77035a |
 
 A CODE that is not four binary digits stops make before anything runs. The column has no control
 logic (the code is a static pin bus), so there is no RTL and no OpenROAD flow.

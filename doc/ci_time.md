@@ -24,6 +24,18 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
+`bash .ci/run` on a clean clone of commit f77035a, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-22): 22.6 min in all (1,356 s), of which `make test`
+took 1,340 s. Its spec checks took 1,160 s (nougat_column) and 985 s (column_core), and the
+nougat_column faults 151 s. That is over the 20-minute aim and under the 30-minute ceiling. The
+model bench adds one fit and one transistor period at code 1111 a corner, 79 to 97 s each on the
+schematic, and the booster fault's second entry reruns it at every corner. A local `make test` of
+commit 7344b8a, which also ran the model bench on the extracted core in column_core (219 to 252 s a
+corner), took about 27 minutes, so that bench moved to `make model-fit`. The column bench at code
+0000 still sets the longest path (784 to 843 s a corner in that local run).
+
+The earlier runs below are kept for comparison.
+
 `bash .ci/run` on a clean clone of commit b68e0b3, with an empty HOME and CI=true, on this machine's
 8 cores with nothing else running (2026-12-22): 18.0 min in all, of which `make test` took 1,075 s.
 The two configurations run side by side; their spec checks took 986 s (nougat_column) and 868 s
