@@ -24,10 +24,13 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
-`bash .ci/run` on a clean clone of commit f77035a, with an empty HOME and CI=true, on this machine's
-8 cores with nothing else running (2026-12-22): 22.6 min in all (1,356 s), of which `make test`
+`bash .ci/run` on a clean clone of commit 8debb64, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-22): 19.1 min in all (1,143 s), of which `make test` took
+1,125 s, with spec checks of 962 s (nougat_column) and 826 s (column_core). The same benches on
+commit f77035a, an hour earlier, took 22.6 min in all (1,356 s), of which `make test`
 took 1,340 s. Its spec checks took 1,160 s (nougat_column) and 985 s (column_core), and the
-nougat_column faults 151 s. That is over the 20-minute aim and under the 30-minute ceiling. The
+nougat_column faults 151 s. The two runs straddle the 20-minute aim and stay under the 30-minute
+ceiling. The
 model bench adds one fit and one transistor period at code 1111 a corner, 79 to 97 s each on the
 schematic, and the booster fault's second entry reruns it at every corner. A local `make test` of
 commit 7344b8a, which also ran the model bench on the extracted core in column_core (219 to 252 s a
