@@ -110,10 +110,9 @@ def model_boost(folder, parameters):
     for code in (0, CODE):
         time, volts = model_run.read_wave(model_run.simulate(folder, parameters, "slew", code, f"slew_{code}.txt"))
         rates[code] = (slew_rate(time, volts, first, first + hold), -slew_rate(time, volts, first + hold, first + 2 * hold))
-    rise, fall = (rates[CODE][index] / rates[0][index] for index in (0, 1))
     if min(rates[0] + rates[CODE]) <= 0:
         raise MeasureError("a model step went the wrong way")
-    return rise, fall
+    return tuple(rates[CODE][index] / rates[0][index] for index in (0, 1))
 
 
 def main():

@@ -4,15 +4,16 @@
 
 Each step of the slew bench gives its code's slew rate (the 30 to 70% slope, as measure/slew.py
 takes it, less the unboosted part of a late booster), and a fit of the model's own transition to
-the waveform gives the dead time, the recovery time and the landing. The fit weighs every sample by the inverse of its distance from the final
-value plus the 0.25 LSB band, so the tail that sets the settling time counts as much as the slew.
+the waveform gives the dead time, the recovery time and the landing. The fit weighs every sample by
+the inverse of its distance from the final value plus the 0.25 LSB band, so the tail that sets the
+settling time counts as much as the slew.
 """
 
 import itertools
 import json
-from datetime import datetime, timezone
 import re
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -22,12 +23,12 @@ from measure import loop as loop_measure
 from measure import offset as offset_measure
 from measure.column import STEPS, VREF
 from measure.log import MeasureError, need, read_values
+from measure.pattern import CELLS
+from measure.settle import BAND_LSB
 from measure.slew import HIGH, LOW, slew_rate, turn_on_delay
 from measure.wave import read_real
 from model.equations import Loop, Slew, transition
 
-CELLS = 16
-BAND_LSB = 0.25
 SETTLED_FROM = 0.8  # share of the hold after which the output counts as settled
 EDGE = 5e-9  # seconds kept clear of the next step's edge
 BEFORE = (15e-9, 6e-9)  # window before a step, clear of the phase switches, for its start level
@@ -95,9 +96,8 @@ def fit_step(time, volts, start, hold, loop, unboosted, turn_on, band):
     fitted = min(searches, key=lambda search: search.fun)
     if not fitted.success:
         raise MeasureError(f"the step fit did not converge: {fitted.message}")
-    slew = slew_of(fitted.x)
-    error = np.array([transition(first, final, moment - start, slew, loop) for moment in grid]) - reference
-    return slew, float(np.sqrt(np.mean(error**2))), first, final
+    error = residual(fitted.x) / weight
+    return slew_of(fitted.x), float(np.sqrt(np.mean(error**2))), first, final
 
 
 def loop_figures(values, name):
@@ -117,9 +117,9 @@ def slew_codes(folder):
 def fit_corner(corner, vdd, view, slew_folder, loop_folder, offset_folder, noise_folder=None):
     """Every figure the model reads, with the runs that gave them."""
     band = BAND_LSB * vdd / STEPS
-    loop_values = read_values(Path(loop_folder) / "run.log")
-    transfer, transfer_figures = loop_figures(loop_measure.compute(loop_values, Path(loop_folder)), "transfer")
-    _, reset_figures = loop_figures(loop_measure.compute(loop_values, Path(loop_folder)), "reset")
+    loop_values = loop_measure.compute(read_values(Path(loop_folder) / "run.log"), Path(loop_folder))
+    transfer, transfer_figures = loop_figures(loop_values, "transfer")
+    _, reset_figures = loop_figures(loop_values, "reset")
     # several mismatch samples give their mean, the systematic offset
     offset_folders = offset_folder if isinstance(offset_folder, list) else [offset_folder]
     offset = np.mean([offset_measure.compute(read_values(Path(folder) / "run.log"))["offset_mv"] for folder in offset_folders]) / 1e3

@@ -12,14 +12,13 @@ import numpy as np
 
 from measure.column import STEPS, VREF
 from measure.log import MeasureError
-from measure.settle import settle_time
+from measure.pattern import CELLS
+from measure.settle import BAND_LSB, settle_time
 from model.fit import model_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/nougat_column.sv", ROOT / "model/testbench.sv"]
-CELLS = 16
 CODES = 16
-BAND_LSB = 0.25
 MAC_PERIODS = 100_000
 MAC_SEED = 1
 FULL_SCALE_CODES = (0, 15)
