@@ -123,5 +123,43 @@ DATASHEET_SOURCE ?= the last make test in this tree
 datasheet: $(VENV)
 	$(PYTHON) -m measure.datasheet --out doc --source "$(DATASHEET_SOURCE)"
 
+# The schematic carries no wire loads, since LVS compares it and the extracted core runs the same
+# decks, so make slew-wired runs the slew bench on a copy of the booster with lumped loads in fF, outside CI.
+SIDE ?= 25
+MIRROR ?= 25
+INNER ?= 5
+CORNERS ?= tt,ss,ff
+WIRED := build/wired
+
+.PHONY: slew-wired slew-column
+
+slew-wired: $(VENV)
+	rm -rf $(WIRED)
+	mkdir -p $(WIRED)
+	$(PYTHON) -m measure.wire_load spice/booster.spice --side $(SIDE) --mirror $(MIRROR) --inner $(INNER) > $(WIRED)/booster.new
+	mv $(WIRED)/booster.new $(WIRED)/booster.spice
+	signoff sim -j $(JOBS) bench/slew_wired.toml slew --corner $(CORNERS) --out $(WIRED)/run \
+	  || echo "make slew-wired: a row was missed or a run failed; a failed run has no figures below"
+	corners="$(CORNERS)"; for corner in $${corners//,/ }; do \
+	  echo "corner $$corner, side $(SIDE) fF, mirror $(MIRROR) fF, inner $(INNER) fF"; \
+	  log=$(WIRED)/run/spec/slew/$$corner/post.log; \
+	  for figure in boost_ratio step_error_pct booster_delay_ns; do \
+	    grep -E "^$$figure = " $$log || { echo "make slew-wired: no $$figure at $$corner" >&2; exit 1; }; \
+	  done; \
+	  grep -E "^(booster_delay_0001_ns|booster_on_[01]+_(rise|fall)) = " $$log || true; \
+	done
+
+# The whole column against the block slew bench at one corner, outside CI
+SLEW_COLUMN := build/slew-column
+
+slew-column: $(VENV)
+	rm -rf $(SLEW_COLUMN)
+	signoff sim -j $(JOBS) $(CONFIG) slew --corner $(CORNER) --out $(SLEW_COLUMN)/block \
+	  || echo "make slew-column: a block row was missed or its run failed; the column's post fails if the run is missing"
+	signoff sim -j $(JOBS) bench/slew_column.toml slew_column --corner $(CORNER) --out $(SLEW_COLUMN)/column \
+	  || echo "make slew-column: the stretch row was missed or the run failed; a failed run has no figures below"
+	test -s $(SLEW_COLUMN)/column/spec/slew_column/$(CORNER)/post.log
+	grep -E "^(block_)?slew_|^(column_over_block|difference)_" $(SLEW_COLUMN)/column/spec/slew_column/$(CORNER)/post.log
+
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ nougat-column slew rate at each code: column core and feedback network, sixteen 
 .include ../spice/nougat_column.spice
 
 .param vdd=1.2 code=0
-.param reset_time=150n hold=300n
+.param reset_time=150n hold=220n
 .option method=gear reltol=1e-4
 
 .include supplies.inc

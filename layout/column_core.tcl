@@ -24,54 +24,97 @@ set sizes {
     amplifier.xinn         p mirror         INN            tail         24    1    4
     amplifier.xcasm        n mirror         cascode        mirrorsource 8     1    2
     amplifier.xcasf        n first          cascode        firstsource  8     1    2
-    amplifier.xmirm        n mirrorsource   mirror         VSS          3     2    1
-    amplifier.xmirf        n firstsource    mirror         VSS          3     2    1
+    amplifier.xmirm        n mirrorsource   mirror         VSS          4.5   3    1
+    amplifier.xmirf        n firstsource    mirror         VSS          4.5   3    1
     amplifier.xcasp        p cascode        vbp            VDD          4     1    1
     amplifier.xcasd        n cascode        cascode        VSS          0.6   4    1
     amplifier.xobias_sink  n outbias        vbn            VSS          16    1    8
     amplifier.xobias_diode p outbias        outbias        VDD          16    0.5  8
     amplifier.xdrive       n OUT            first          VSS          8     1    2
-    amplifier.xload        p OUT            outbias        VDD          120   0.5  60
+    amplifier.xload        p OUT            outbias        VDD          132   0.5  66
 
-    booster.xtail          p common         vbp            VDD          36    1    9
-    booster.xpairp         p sidep          INP            common       4     0.5  2
-    booster.xpairn         p siden          INN            common       4     0.5  2
-    booster.xsinkp         n sidep          vbn            VSS          10.8  1    9
-    booster.xsinkn         n siden          vbn            VSS          10.8  1    9
-    booster.xdiodep        n sidep          sidep          VSS          0.6   0.13 3
-    booster.xdioden        n siden          siden          VSS          0.6   0.13 3
-    booster.xlegp0         n booster_mirror sidep          legp0        0.2   0.13 1
-    booster.xlegp1         n booster_mirror sidep          legp1        0.4   0.13 2
-    booster.xlegp2         n booster_mirror sidep          legp2        0.8   0.13 4
-    booster.xlegp3         n booster_mirror sidep          legp3        1.6   0.13 8
-    booster.xswitchp0      n legp0          CODE0          VSS          0.2   0.13 1
-    booster.xswitchp1      n legp1          CODE1          VSS          0.4   0.13 2
-    booster.xswitchp2      n legp2          CODE2          VSS          0.8   0.13 4
-    booster.xswitchp3      n legp3          CODE3          VSS          1.6   0.13 8
-    booster.xlegn0         n booster_mirror siden          legn0        0.2   0.13 1
-    booster.xlegn1         n booster_mirror siden          legn1        0.4   0.13 2
-    booster.xlegn2         n booster_mirror siden          legn2        0.8   0.13 4
-    booster.xlegn3         n booster_mirror siden          legn3        1.6   0.13 8
-    booster.xswitchn0      n legn0          CODE0          VSS          0.2   0.13 1
-    booster.xswitchn1      n legn1          CODE1          VSS          0.4   0.13 2
-    booster.xswitchn2      n legn2          CODE2          VSS          0.8   0.13 4
-    booster.xswitchn3      n legn3          CODE3          VSS          1.6   0.13 8
-    booster.xmirror        p booster_mirror booster_mirror VDD          12    0.5  6
-    booster.xcopy          p tail           booster_mirror VDD_BOOST    12    0.5  6
-    booster.xbleed0        p bleed          vbp            VDD          0.64  1    1
-    booster.xbleed1        p booster_mirror vbp            bleed        0.64  1    1
+    booster.xtail          p common         vbp            VDD          60    1    15
+    booster.xpairp         p sidep          INP            common       16    0.5  8
+    booster.xpairn         p siden          INN            common       16    0.5  8
+    booster.xcascp         n sidep          vcasn          sinkp        20    0.5  10
+    booster.xcascn         n siden          vcasn          sinkn        20    0.5  10
+    booster.xsinkp         n sinkp          booster_reference VSS       39    2    15
+    booster.xsinkn         n sinkn          booster_reference VSS       39    2    15
+    booster.xreplica_source  p booster_reference vbp       VDD          8     1    2
+    booster.xreplica_cascode n booster_reference vcasn     booster_reference_sink 4 0.5 2
+    booster.xreplica_sink    n booster_reference_sink booster_reference VSS 8 2 2
+
+    booster.xdiodep1       n sidep          sidep          VSS          0.2   0.13 1
+    booster.xdiodep2       n sidep          sidep          VSS          0.2   0.13 1
+    booster.xdiodep3       n sidep          sidep          VSS          0.2   0.13 1
+    booster.xlegp0_1       n legp0          sidep          VSS          0.2   0.13 1
+    booster.xlegp1_1       n legp1          sidep          VSS          0.2   0.13 1
+    booster.xlegp1_2       n legp1          sidep          VSS          0.2   0.13 1
+    booster.xlegp2_1       n legp2          sidep          VSS          0.2   0.13 1
+    booster.xlegp2_2       n legp2          sidep          VSS          0.2   0.13 1
+    booster.xlegp2_3       n legp2          sidep          VSS          0.2   0.13 1
+    booster.xlegp2_4       n legp2          sidep          VSS          0.2   0.13 1
+    booster.xlegp3_1       n legp3          sidep          VSS          0.2   0.13 1
+    booster.xlegp3_2       n legp3          sidep          VSS          0.2   0.13 1
+    booster.xlegp3_3       n legp3          sidep          VSS          0.2   0.13 1
+    booster.xlegp3_4       n legp3          sidep          VSS          0.2   0.13 1
+    booster.xlegp3_5       n legp3          sidep          VSS          0.2   0.13 1
+    booster.xlegp3_6       n legp3          sidep          VSS          0.2   0.13 1
+    booster.xlegp3_7       n legp3          sidep          VSS          0.2   0.13 1
+    booster.xlegp3_8       n legp3          sidep          VSS          0.2   0.13 1
+    booster.xswitchp0      n booster_mirror CODE0          legp0        0.2   0.13 1
+    booster.xswitchp1      n booster_mirror CODE1          legp1        0.4   0.13 2
+    booster.xswitchp2      n booster_mirror CODE2          legp2        0.8   0.13 4
+    booster.xswitchp3      n booster_mirror CODE3          legp3        1.6   0.13 8
+
+    booster.xdioden1       n siden          siden          VSS          0.2   0.13 1
+    booster.xdioden2       n siden          siden          VSS          0.2   0.13 1
+    booster.xdioden3       n siden          siden          VSS          0.2   0.13 1
+    booster.xlegn0_1       n legn0          siden          VSS          0.2   0.13 1
+    booster.xlegn1_1       n legn1          siden          VSS          0.2   0.13 1
+    booster.xlegn1_2       n legn1          siden          VSS          0.2   0.13 1
+    booster.xlegn2_1       n legn2          siden          VSS          0.2   0.13 1
+    booster.xlegn2_2       n legn2          siden          VSS          0.2   0.13 1
+    booster.xlegn2_3       n legn2          siden          VSS          0.2   0.13 1
+    booster.xlegn2_4       n legn2          siden          VSS          0.2   0.13 1
+    booster.xlegn3_1       n legn3          siden          VSS          0.2   0.13 1
+    booster.xlegn3_2       n legn3          siden          VSS          0.2   0.13 1
+    booster.xlegn3_3       n legn3          siden          VSS          0.2   0.13 1
+    booster.xlegn3_4       n legn3          siden          VSS          0.2   0.13 1
+    booster.xlegn3_5       n legn3          siden          VSS          0.2   0.13 1
+    booster.xlegn3_6       n legn3          siden          VSS          0.2   0.13 1
+    booster.xlegn3_7       n legn3          siden          VSS          0.2   0.13 1
+    booster.xlegn3_8       n legn3          siden          VSS          0.2   0.13 1
+    booster.xswitchn0      n booster_mirror CODE0          legn0        0.2   0.13 1
+    booster.xswitchn1      n booster_mirror CODE1          legn1        0.4   0.13 2
+    booster.xswitchn2      n booster_mirror CODE2          legn2        0.8   0.13 4
+    booster.xswitchn3      n booster_mirror CODE3          legn3        1.6   0.13 8
+
+    booster.xmirror        p booster_mirror booster_mirror VDD          6     0.25 3
+    booster.xcopy          p tail           booster_mirror VDD_BOOST    1.6   0.25 2
+    booster.xstanding      n booster_mirror vbn            VSS          0.4   4    1
 }
 
-# series stacks and their depth: NAME_1 to NAME_N in the schematic, each with the size above
+# series stacks and their depth: each booster_unit instance one strip, its inner nodes its own
 set stacks {
-    booster.xdiodep 6  booster.xlegp0 6  booster.xlegp1 6  booster.xlegp2 6  booster.xlegp3 6
-    booster.xdioden 6  booster.xlegn0 6  booster.xlegn1 6  booster.xlegn2 6  booster.xlegn3 6
+    booster.xdiodep1 4  booster.xdiodep2 4  booster.xdiodep3 4
+    booster.xlegp0_1 4
+    booster.xlegp1_1 4  booster.xlegp1_2 4
+    booster.xlegp2_1 4  booster.xlegp2_2 4  booster.xlegp2_3 4  booster.xlegp2_4 4
+    booster.xlegp3_1 4  booster.xlegp3_2 4  booster.xlegp3_3 4  booster.xlegp3_4 4
+    booster.xlegp3_5 4  booster.xlegp3_6 4  booster.xlegp3_7 4  booster.xlegp3_8 4
+    booster.xdioden1 4  booster.xdioden2 4  booster.xdioden3 4
+    booster.xlegn0_1 4
+    booster.xlegn1_1 4  booster.xlegn1_2 4
+    booster.xlegn2_1 4  booster.xlegn2_2 4  booster.xlegn2_3 4  booster.xlegn2_4 4
+    booster.xlegn3_1 4  booster.xlegn3_2 4  booster.xlegn3_3 4  booster.xlegn3_4 4
+    booster.xlegn3_5 4  booster.xlegn3_6 4  booster.xlegn3_7 4  booster.xlegn3_8 4
 }
 
 # Rz from first to zero, Cc from zero (top plate) to OUT
 set rz_width 0.5
 set rz_length 36
-set cc_side 12
+set cc_side 14
 
 set ports {IREF INP INN OUT CODE0 CODE1 CODE2 CODE3 VDD_TAIL VDD_BOOST VDD VSS}
 
@@ -124,8 +167,9 @@ proc via {cut bottom top x y} {
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Tcl divides integers as integers: 21 over 15 fingers would give 1 um.
 foreach {name type drain gate source w l fingers} $sizes {
-    set device($name) [list $type $drain $gate $source [expr {$w / $fingers}] $l $fingers]
+    set device($name) [list $type $drain $gate $source [expr {double($w) / $fingers}] $l $fingers]
 }
 
 # one generated cell a finger size and depth: cell, box, gate point, then every contact from the left
@@ -182,15 +226,18 @@ proc pair {first second} {
     return [alternate [fingers $first] [fingers $second]]
 }
 
-# each device's fingers evenly over the group, so that the centroids coincide
+# each device's fingers evenly over the group, so that the centroids coincide; a name pattern
+# such as booster.xlegp3_* takes the units it matches as one device
 proc spread {args} {
     global device
-    set total 0
-    foreach name $args { incr total [lindex $device($name) 6] }
+    set members [lmap pattern $args {
+        concat {*}[lmap name [lsort -dictionary [array names device $pattern]] { fingers $name }]
+    }]
+    set total [llength [concat {*}$members]]
     set slots {}
-    foreach name $args {
-        set count [lindex $device($name) 6]
-        for {set j 0} {$j < $count} {incr j} {
+    foreach names $members {
+        set count [llength $names]
+        foreach name $names j [lsearch -all $names *] {
             lappend slots [list [expr {($j + 0.5) * $total / $count - $count * 1e-6}] $name]
         }
     }
@@ -212,8 +259,8 @@ proc dummies {order} {
 }
 
 # rows from the top, groups from the left
-set bank_p {booster.xdiodep booster.xlegp0 booster.xlegp1 booster.xlegp2 booster.xlegp3}
-set bank_n {booster.xdioden booster.xlegn0 booster.xlegn1 booster.xlegn2 booster.xlegn3}
+set bank_p {booster.xdiodep* booster.xlegp0_* booster.xlegp1_* booster.xlegp2_* booster.xlegp3_*}
+set bank_n {booster.xdioden* booster.xlegn0_* booster.xlegn1_* booster.xlegn2_* booster.xlegn3_*}
 set switches_p {booster.xswitchp0 booster.xswitchp1 booster.xswitchp2 booster.xswitchp3}
 set switches_n {booster.xswitchn0 booster.xswitchn1 booster.xswitchn2 booster.xswitchn3}
 set rows [list \
@@ -227,12 +274,13 @@ set rows [list \
         corridor \
         resistor] \
     [list \
-        [dummies [fingers booster.xtail]] \
-        [concat [fingers booster.xbleed0] [fingers booster.xbleed1]] \
+        [dummies [concat [fingers booster.xtail] [fingers booster.xreplica_source]]] \
         [dummies [pair booster.xmirror booster.xcopy]] \
         [dummies [pair booster.xpairp booster.xpairn]] \
         corridor \
-        [dummies [pair booster.xsinkp booster.xsinkn]] \
+        [dummies [concat [pair booster.xcascp booster.xcascn] [fingers booster.xreplica_cascode] \
+            [pair booster.xsinkp booster.xsinkn] [fingers booster.xreplica_sink]]] \
+        [fingers booster.xstanding] \
         [dummies [banks $switches_p $switches_n]]] \
     [list \
         [dummies [spread {*}$bank_p]] \
@@ -334,8 +382,8 @@ foreach pass {first second} {
                 foreach net $nets contact $contacts index [lsearch -all $nets *] {
                     set px [expr {$ox + [lindex $contact 0]}]
                     set py [expr {$oy + [lindex $contact 1]}]
-                    if {$w < 0.3} {
-                        # contact metal of a narrow finger is under Metal1's minimum area
+                    if {$w < 0.5} {
+                        # contact metal of a finger under 0.5 um is under Metal1's minimum area
                         rect metal1 [expr {$px - 0.15}] [expr {$py - 0.35}] [expr {$px + 0.15}] [expr {$py + 0.1}]
                     }
                     if {[lindex $token 0] eq "dummy" && [llength $contacts] > 2 && $index > 0} continue

@@ -18,6 +18,8 @@ def settle_time(time, volts, start, stop, band):
     if inside.sum() < 4:
         raise MeasureError("the waveform has too few samples in the transfer phase")
     time, volts = time[inside], volts[inside]
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("the waveform holds samples that are not numbers")
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"the waveform ends at {time[-1]:.4g} s, before the transfer phase ends at {stop:.4g} s")
     if stop - start < 2 * ACTIVATION_FALL:
@@ -35,6 +37,35 @@ def settle_time(time, volts, start, stop, band):
     return crossing(time, volts, last, side) - start, final
 
 
+def overshoot(time, volts, start, final):
+    """How far the output passes final in the direction of the step that starts at start, in volts;
+    0 where it never passes final.
+
+    The first 10 ns after the clock fall hold a kick from the phase switches, the offset cap and the
+    cells' top plates: about 30 mV with the step, then 0.2 V against it. So the step's direction is
+    taken from the level at start to final, not from the first move, and the peak only after the
+    output first reaches final, which no kick comes near on a full-scale step. final is the mean of
+    the window's last tenth, as settle_time takes it, so a drift that lasts to the window's end reads
+    as overshoot of up to its own size.
+    """
+    after = time >= start
+    if after.sum() < 4:
+        raise MeasureError("the waveform has too few samples after the step")
+    time, volts = time[after], volts[after]
+    if not np.all(np.isfinite(volts)):
+        raise MeasureError("the waveform holds samples that are not numbers")
+    step = final - volts[0]
+    if abs(step) < 1e-3:
+        raise MeasureError("the output did not step")
+
+    # beyond is positive past final, for either direction
+    beyond = (volts - final) * np.sign(step)
+    reached = np.nonzero(beyond >= 0)[0]
+    if not len(reached):
+        return 0.0
+    return max(0.0, float(beyond[reached[0]:].max()))
+
+
 def compute(values):
     folder = run_log().parent
     time, (out,) = read_real(folder / "settle_wave.txt", 1)
@@ -46,6 +77,7 @@ def compute(values):
         "settle_ns": settle * 1e9,
         "final_v": final,
         "full_scale_error_lsb": decode(final, supply) - FULL_SCALE,
+        "overshoot_lsb": overshoot(time, out, clock_fall, final) / (supply / STEPS),
     }
 
 

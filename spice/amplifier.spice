@@ -2,7 +2,7 @@
 .subckt amplifier INP INN OUT TAIL VBP VBN VDD_TAIL VDD VSS
 
 * input stage
-* 2.7 units of VBP, Is/Cc near 12 V/us
+* 2.7 units of VBP, Is/Cc near 8 V/us
 xtail TAIL VBP VDD_TAIL VDD sg13_lv_pmos w=10.8u l=1u ng=3
 * weak inversion, 24 um2 for offset; l=1u keeps FIRST's level out of the offset
 xinp FIRST INP TAIL VDD sg13_lv_pmos w=24u l=1u ng=4
@@ -23,9 +23,9 @@ xcasf FIRST CASCODE FIRSTSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
 * share of the input offset (1.5 mV sigma against 0.47 mV for the pair), but a larger mirror pushed
 * the rising steps past slew_monotonic at ff.
 * small gate, W/L for boosted headroom
-xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
+xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=4.5u l=3u
 * matches xmirm
-xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
+xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=4.5u l=3u
 
 * cascode level
 * one unit of VBP
@@ -45,12 +45,13 @@ xobias_diode OUTBIAS OUTBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
 * The driver is narrow so that it is nearly off at the lowest level the cascoded mirror can pull
 * FIRST to; a wider one keeps sinking the load's current and caps the rising slew.
 xdrive OUT FIRST VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-* 60 units, carries the boosted slew into about 1.8 pF; l=0.5u halves its drain capacitance
-xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=120u l=0.5u ng=60
+* 66 units, so code 1111's rising slew stays near 80% of load current over the 1.8 pF on OUT;
+* l=0.5u halves its drain capacitance
+xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=132u l=0.5u ng=66
 
 * Miller compensation
-* 0.22 pF, crossover 12 to 14 MHz in transfer
-xcc ZERO OUT cap_cmim w=12u l=12u
+* 0.30 pF, static slew near 8 V/us
+xcc ZERO OUT cap_cmim w=14u l=14u
 * 19 kohm, zero near 40 MHz
 xrz FIRST ZERO VSS rppd w=0.5u l=36u
 .ends

@@ -72,3 +72,92 @@ def test_full_scale_error(tmp_path, monkeypatch, final, error):
     monkeypatch.setattr("sys.argv", ["settle"])
     figures = settle.compute({"clock_fall": 200e-9, "supply_pin": 1.2, "ground_pin": 0.0})
     assert figures["full_scale_error_lsb"] == pytest.approx(error, abs=1e-3)
+
+
+def second_order(step, damping, start=100e-9, stop=600e-9, final=0.8, period=40e-9):
+    """An underdamped step from final - step to final, ringing at period."""
+    time = np.linspace(0, stop, 60001)
+    elapsed = np.clip(time - start, 0, None)
+    natural = 2 * np.pi / period / math.sqrt(1 - damping**2)
+    damped = natural * math.sqrt(1 - damping**2)
+    phase = math.acos(damping)
+    response = 1 - np.exp(-damping * natural * elapsed) * np.sin(damped * elapsed + phase) / math.sqrt(1 - damping**2)
+    return time, final - step + step * response
+
+
+@pytest.mark.parametrize("step", [0.64, -0.64])
+@pytest.mark.parametrize("damping", [0.3, 0.6])
+def test_overshoot_of_a_ringing_step(step, damping):
+    time, volts = second_order(step, damping)
+    expected = abs(step) * math.exp(-damping * math.pi / math.sqrt(1 - damping**2))
+    assert settle.overshoot(time, volts, 100e-9, 0.8) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("step", [0.5, -0.5])
+def test_exponential_has_no_overshoot(step):
+    time, volts = exponential(step)
+    assert settle.overshoot(time, volts, 100e-9, 0.8) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("step", [0.64, -0.64])
+def test_kick_against_the_step_is_no_overshoot(step):
+    # a 3 ns kick of 0.1 V against the step, beyond the start level, then an exponential landing
+    time, volts = exponential(step, tau=20e-9)
+    kick = (time >= 100e-9) & (time < 103e-9)
+    volts[kick] = 0.8 - step - 0.1 * np.sign(step)
+    assert settle.overshoot(time, volts, 100e-9, 0.8) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("step", [0.64, -0.64])
+def test_overshoot_is_counted_after_the_kick(step):
+    # the kick, then a landing that passes final by 12.8 mV; the kick is 0.74 V from final
+    time, volts = second_order(step, 0.78)
+    kick = (time >= 100e-9) & (time < 103e-9)
+    volts[kick] = 0.8 - step - 0.1 * np.sign(step)
+    assert settle.overshoot(time, volts, 100e-9, 0.8) == pytest.approx(0.64 * math.exp(-0.78 * math.pi / math.sqrt(1 - 0.78**2)), rel=0.01)
+
+
+def test_output_that_never_reaches_final_has_no_overshoot():
+    time, volts = exponential(0.5)
+    assert settle.overshoot(time, volts, 100e-9, 0.9) == 0
+
+
+def test_garbled_overshoot_input_fails():
+    time, volts = second_order(0.64, 0.3)
+    volts[30000] = np.nan
+    with pytest.raises(MeasureError):
+        settle.overshoot(time, volts, 100e-9, 0.8)
+
+
+def test_no_step_has_no_overshoot_figure():
+    time = np.linspace(0, 500e-9, 1001)
+    with pytest.raises(MeasureError):
+        settle.overshoot(time, np.full_like(time, 0.8), 100e-9, 0.8)
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.6])
+def test_overshoot_in_lsb(tmp_path, monkeypatch, damping):
+    # a 16 LSB step at 1.2 V, where an LSB is 40 mV
+    time, out = second_order(0.64, damping, start=205e-9, stop=700e-9, final=0.35 + 13.5 * 0.04)
+    np.savetxt(tmp_path / "settle_wave.txt", np.column_stack([time, out]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["settle"])
+    figures = settle.compute({"clock_fall": 200e-9, "supply_pin": 1.2, "ground_pin": 0.0})
+    assert figures["overshoot_lsb"] == pytest.approx(16 * math.exp(-damping * math.pi / math.sqrt(1 - damping**2)), rel=0.01)
+
+
+def test_waveform_with_a_hole_fails(tmp_path, monkeypatch):
+    time, out = second_order(0.64, 0.3, start=205e-9, stop=700e-9, final=0.89)
+    out[20000] = np.nan
+    np.savetxt(tmp_path / "settle_wave.txt", np.column_stack([time, out]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["settle"])
+    with pytest.raises(MeasureError):
+        settle.compute({"clock_fall": 200e-9, "supply_pin": 1.2, "ground_pin": 0.0})
+
+
+def test_settle_time_of_a_waveform_with_a_hole_fails():
+    time, volts = exponential(0.5)
+    volts[20000] = np.nan
+    with pytest.raises(MeasureError):
+        settle.settle_time(time, volts, 100e-9, 500e-9, 0.01)
