@@ -71,5 +71,5 @@ xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 .meas tran current_1111 avg i(vsupply) from={2*per-200n} to={2*per}
 .meas tran out_0000 find v(out) at={per-1n}
 .meas tran out_1111 find v(out) at={2*per-1n}
-.tran 0.2n {2*per} 0 0.5n
+.tran 0.2n {2*per} 0 1n
 .end

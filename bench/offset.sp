@@ -19,9 +19,9 @@ vboost_sense vdd_pin vdd_boost 0
 xdut iref vref out out code0 code1 code2 code3 vdd_tail vdd_boost vdd_pin vss_pin column_core
 
 .save v(out) v(vref) i(vtail_sense) i(vboost_sense)
-.meas tran out_volts avg v(out) from=1.5u to=2u
-.meas tran reference_volts avg v(vref) from=1.5u to=2u
-.meas tran booster_current avg i(vboost_sense) from=1.5u to=2u
-.meas tran tail_current avg i(vtail_sense) from=1.5u to=2u
-.tran 1n 2u
+.meas tran out_volts avg v(out) from=0.8u to=1u
+.meas tran reference_volts avg v(vref) from=0.8u to=1u
+.meas tran booster_current avg i(vboost_sense) from=0.8u to=1u
+.meas tran tail_current avg i(vtail_sense) from=0.8u to=1u
+.tran 5n 1u
 .end

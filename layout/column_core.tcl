@@ -24,8 +24,8 @@ set sizes {
     amplifier.xinn         p mirror         INN            tail         24    1    4
     amplifier.xcasm        n mirror         cascode        mirrorsource 8     1    2
     amplifier.xcasf        n first          cascode        firstsource  8     1    2
-    amplifier.xmirm        n mirrorsource   mirror         VSS          4.5   3    1
-    amplifier.xmirf        n firstsource    mirror         VSS          4.5   3    1
+    amplifier.xmirm        n mirrorsource   mirror         VSS          3     2    1
+    amplifier.xmirf        n firstsource    mirror         VSS          3     2    1
     amplifier.xcasp        p cascode        vbp            VDD          4     1    1
     amplifier.xcasd        n cascode        cascode        VSS          0.6   4    1
     amplifier.xobias_sink  n outbias        vbn            VSS          16    1    8

@@ -22,9 +22,11 @@ class Loop:
     @classmethod
     def from_crossover(cls, crossover_hz, margin_deg):
         crossover = 2 * math.pi * crossover_hz
-        if crossover <= 0 or not 0 < margin_deg <= 90:
+        if crossover <= 0 or not 0 < margin_deg < 180:
             raise ValueError(f"no loop from a crossover of {crossover_hz} Hz and {margin_deg} degrees")
-        lag = math.tan(math.radians(90 - margin_deg)) / crossover
+        # The nulling resistor's zero can lift the margin past 90 degrees, which two poles can't
+        # give; such a loop is taken as a one-pole loop at the same crossover.
+        lag = math.tan(math.radians(90 - min(margin_deg, 90))) / crossover
         return cls(crossover * math.hypot(1, crossover * lag), lag)
 
     def error(self, start, slope, time):

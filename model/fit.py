@@ -5,8 +5,9 @@
 Each step of the slew bench gives its code's slew rate (the 30 to 70% slope, as measure/slew.py
 takes it, less the unboosted part of a late booster), and a fit of the model's own transition to
 the waveform gives the dead time, the recovery time and the landing. The fit weighs every sample by
-the inverse of its distance from the final value plus the 0.25 LSB band, so the tail that sets the
-settling time counts as much as the slew.
+the inverse of its distance from the final value plus a sixteenth of an LSB, so the tail that sets
+the settling time counts as much as the slew. The boosted steps arrive a few mV short of their final
+value and creep in on the loop, so the crossing of the 0.25 LSB band hangs on the last few mV.
 """
 
 import itertools
@@ -24,12 +25,12 @@ from measure import offset as offset_measure
 from measure.column import STEPS, VREF
 from measure.log import MeasureError, need, read_values
 from measure.pattern import CELLS
-from measure.settle import BAND_LSB
 from measure.slew import HIGH, LOW, slew_rate, turn_on_delay
 from measure.wave import read_real
 from model.equations import Loop, Slew, transition
 
 SETTLED_FROM = 0.8  # share of the hold after which the output counts as settled
+WEIGHT_LSB = 1 / 16  # added to each sample's distance from the final value in its weight
 EDGE = 5e-9  # seconds kept clear of the next step's edge
 BEFORE = (15e-9, 6e-9)  # window before a step, clear of the phase switches, for its start level
 GRID = 0.25e-9
@@ -116,7 +117,7 @@ def slew_codes(folder):
 
 def fit_corner(corner, vdd, view, slew_folder, loop_folder, offset_folder, noise_folder=None):
     """Every figure the model reads, with the runs that gave them."""
-    band = BAND_LSB * vdd / STEPS
+    band = WEIGHT_LSB * vdd / STEPS
     loop_values = loop_measure.compute(read_values(Path(loop_folder) / "run.log"), Path(loop_folder))
     transfer, transfer_figures = loop_figures(loop_values, "transfer")
     _, reset_figures = loop_figures(loop_values, "reset")

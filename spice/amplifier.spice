@@ -23,9 +23,9 @@ xcasf FIRST CASCODE FIRSTSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
 * share of the input offset (1.5 mV sigma against 0.47 mV for the pair), but a larger mirror pushed
 * the rising steps past slew_monotonic at ff.
 * small gate, W/L for boosted headroom
-xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=4.5u l=3u
+xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
 * matches xmirm
-xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=4.5u l=3u
+xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
 
 * cascode level
 * one unit of VBP

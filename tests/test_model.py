@@ -55,6 +55,15 @@ def test_no_loop_from_a_negative_crossover():
         Loop.from_crossover(-1, 70)
     with pytest.raises(ValueError):
         Loop.from_crossover(CROSSOVER, 0)
+    with pytest.raises(ValueError):
+        Loop.from_crossover(CROSSOVER, 180)
+
+
+def test_margin_past_90_degrees_is_a_one_pole_loop():
+    loop = Loop.from_crossover(CROSSOVER, 96)
+    assert loop.lag == 0
+    assert loop.unity == pytest.approx(2 * math.pi * CROSSOVER)
+    assert loop.error(0.1, 0, 1 / loop.unity) == pytest.approx(0.1 / math.e)
 
 
 @pytest.mark.parametrize("start,target", [(0.35, 0.89), (0.89, 0.25)])

@@ -17,6 +17,20 @@ current drives two banks of 1:2:4:8 legs gated by the 4-bit code, summed into on
 feeds the tail. Code 0000 is the low-power 1 MS/s mode and code 1111 the 2.5 MS/s mode. The supply
 range is 1.08 to 1.32 V and the temperature range -20 to 85 C.
 
+The amplifier's static tail is 2.7 uA into Cc = 0.30 pF, a static slew near 8 V/us and a loop
+crossover near 10 MHz, and its class-A output stage carries 66 uA. In the booster, a 15 uA DCS
+tail feeds the pair on COL and VREF. Each side of the pair runs into a cascoded sink that can take
+0.6 of the tail and sits in triode at balance, so the side nodes idle near 0.08 V. The sinks copy a
+cascoded replica of the tail's own VBP units, which keeps their share, and so the dead zone, nearly
+the same over process, supply and temperature: the booster adds nothing within 18 to 35 mV of
+balance. On a step the winning side's sink keeps its share and the other 6 uA lift the side node
+by about 0.5 V, onto a residual diode of three units and its bank of legs. Every unit is its own
+series stack of four minimum-length devices (spice/booster.spice, `booster_unit`), and each code
+switch sits above its leg, so a leg that is switched off draws nothing from the mirror. The legs
+sum into a short-channel PMOS mirror, held near threshold by a 0.15 uA standing current, whose
+copy adds up to about 9 uA to the tail at code 1111. Settled, the booster adds only the standing
+current's copy, 30 to 50 nA (1 to 2% of the static tail), in both codes.
+
 ```
   D, WL0..15, X0..15
         |

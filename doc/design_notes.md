@@ -209,6 +209,68 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   needs a boost that lasts through the slew (a DCS pair with a wider linear range, for one), which
   changes the booster's architecture and is reviewed before it is built.
 
+### Booster redesign
+
+The entries below were met while rebuilding the trigger and the static split. Unless they say
+otherwise, figures come from copies of the slew bench's deck run in plain ngspice on the schematic
+core at tt (scratch runs on 2026-12-23, not kept), with 25 fF on each side node and on the mirror
+node and 5 fF on every inner stack node, the loads that the compact layout is to hold.
+
+- **Side node moved on the sinks' leftover.** With the sinks in triode at balance and no cascode,
+  channel-length modulation let each sink take about 7 of the 9 uA as its side node climbed to the
+  0.6 V that a stack of six needs, so about 2 uA charged the node. In the booster alone at DC the
+  added current reached 90% only at 200 mV of column error. A cascode on VCASN now holds each sink's
+  drain near 0.1 V, so the sink keeps its share and the whole difference charges the node. With a
+  15 uA DCS tail and stacks of four (about 0.5 V of swing, two thirds of the gates) the copy current
+  reaches half its peak 4.9 ns after the rising step at code 1111 (it was 8.7 ns with stacks of six
+  and 9 uA under the same loads).
+- **Cascode too narrow when cold.** A 4u cascode on VCASN (0.48 V at ss, -20 C) could not pass the
+  sink's share, so the side node idled at 0.35 V and the booster turned on within 5 mV of balance at
+  ss. The cascode is now 20u wide, so it never limits the sink.
+- **Switched-off legs drew charge from the mirror.** With the code switch below its leg, a leg that
+  is switched off still charges its three inner nodes from the mirror node when the side node rises.
+  With 5 fF on each inner node that was a 2.1 uA pulse into the tail at code 0000, which raised code
+  0000's rising slew from 7.1 to 8.5 V/us and cut the boost ratio from 4.0 to 3.0. Each switch now
+  sits above its leg, between the mirror node and the leg's top, and code 0000 is back at 7.1 V/us.
+- **Mirror node slow at the low codes.** Parked at VDD by the bleed, the mirror gate had to fall
+  about 0.35 V on leg current proportional to the code: code 0001 turned on 24 ns after the step.
+  The mirror is now 6u x 0.25u with a 1.6u x 0.25u copy (about 30 fF of gates against 100 fF before)
+  and a standing current of about 0.15 uA keeps its diode near threshold in place of the bleed.
+  Code 0001 turns on within 10 ns under the wire loads. The standing current's copy adds 30 to 50 nA
+  to the tail in both codes, so current_ratio does not see it.
+- **Sinks' share moved with the corner.** Biased from VBN, the sinks' share of the DCS tail (a VBP
+  copy) changed with the corner, and the dead zone of the booster alone (column error at which the
+  copy current first exceeds its idle level by 0.1 uA, DC, code 1111) was 25 mV at tt, 12 mV at ss,
+  45 mV at ff and 7 mV at ss, 1.32 V, -20 C. A fresh review showed that 3 sigma of the amplifier's,
+  the DCS pair's and the sinks' offsets (8 to 13 mV with a 2 um2 DCS pair) would open it at ss. The
+  sinks now copy a cascoded replica fed by VBP units, and the DCS pair is 8 um2. The dead zone is
+  18 to 35 mV over the three corners and the four crossings of supply and temperature.
+- **Replica too small.** With a one-unit replica (2u x 1u sink) one of 40 mismatch samples at ss read
+  a settled booster current of 10.5% of Is (`signoff sim signoff/nougat_column.toml offset --corner
+  ss --samples 40`, code 1111), because the replica's own mismatch moves both sinks' share together.
+  The replica is now two units with an 8u x 2u sink (16 um2) and the sinks have l=2u too. The same
+  run reads at most 1.57% at ss, 1.86% at tt and 2.32% at ff.
+- **Boost into the class-A ceiling.** A copy four times too large gave a rising slew of only 23 V/us
+  at code 1111, below the 30 V/us of the sized booster: past the ceiling the driver is cut off, the
+  first stage collapses and the slope falls. The output load went from 60 to 66 units and the boost
+  was sized so that code 1111 rises at about 31 V/us at tt, near 85% of the hand-estimated ceiling
+  (66 uA over about 1.8 pF on OUT).
+- **Wire loads the layout must hold.** `make slew-wired` (2026-12-23, schematic core with lumped
+  kit capacitors in a copy of the booster, outside CI) gives, with 25 fF on each side node and on
+  the mirror node and 5 fF on every inner stack node, a boost ratio of 3.52, 3.34 and 3.42, rising
+  or falling steps of at most 45.2, 29.2 and 53.9% of the linear step, and a turn-on at the worse of
+  codes 0111 and 1111 of 8.1, 9.1 and 7.7 ns at tt, ss and ff (code 0001: 9.7, 10.6 and 9.4 ns).
+  With 75 fF on each side node and 120 fF on the mirror (`make slew-wired SIDE=75 MIRROR=120
+  CORNERS=tt`), near the loads of the present drawing, the turn-on grows to about 14 ns and misses
+  booster_delay (13.9 ns and a ratio of 2.91 in a run the same day with a larger first-stage mirror
+  that was later taken back). So the rows hold only in a layout that keeps those nodes near 25 fF;
+  the present drawing puts 85, 80 and 92 fF on them and stays in signoff/pending.
+- **Step levels read on the edge kicks.** The slew measure took each step's levels from the first
+  and last samples of its window, and both fall on an edge kick: the rising step's end level came
+  from the falling step's kick (1.03 V against 0.89 V settled). A 0.1 ns shift of the edge moved code
+  1111's falling rate by 13%. The levels are now the median over 15 to 6 ns before each edge, as the
+  model's fit already took them.
+
 ## Model
 
 - **No overshoot in a slew-then-settle model.** The first model slewed until the error fell to the
@@ -312,6 +374,14 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   reference at that sample and its peak from the raw current, so it read 0.1 ns where the booster
   turned on after 13 ns, and 32.5 ns where the half point lay at 22.8 ns. The reference is now the
   median over the 20 ns before the step, and the peak the highest level held for 2 ns.
+- **Block slew bench against the whole column.** The slew bench drives the sixteen cell caps from
+  one source and the phases from PWL sources, so it never sees the AND drivers' return current
+  through VSS. `make slew-column` (2026-12-23, tt, schematic) steps the whole column down and up
+  within one transfer phase from the written cells and the phase generator. Its rates at codes
+  0000, 0001 and 1111 are within 0.5% of the block bench's (rising 8.40, 9.95 and 31.24 V/us
+  against 8.43, 9.99 and 31.25; falling 8.38, 9.95 and 33.91 against 8.40, 9.96 and 33.97), so the
+  block bench stays in CI. These
+  figures are from the booster as it stood at 02:20 that day, before the replica sinks went in.
 - **Crossings table.** It looked for runs one folder too high, asked the settle bench for the
   turn-on figure that moved to the slew bench, and make crossings stopped at the first missed row.
   Every crossing now runs, the table lists the rows missed, and the target fails after writing it.
