@@ -215,3 +215,121 @@ signoff/column_core.toml`` with the drawn core extracted inside the schematic co
        before it is built (doc/design_notes.md, Booster). Listed in signoff/pending.
      - rows boost_ratio, slew_monotonic and booster_delay in signoff/column_core.toml.
 
+
+Review of the booster redesign
+------------------------------
+
+The drawn core was reviewed with its extracted netlist's node capacitances and the slew waveforms
+with the booster's copy current at tt. The findings R9 to R14 below changed the booster's trigger
+and the static split, so the changed plan (blocks, currents, node swings and budgets on one page)
+went to one fresh reviewer who had only the specification and that page. Its findings are A1 to
+A4. Figures named "schematic" come from ``signoff run signoff/nougat_column.toml`` in the CI run of
+commit cbd7b7c (2026-12-23) unless a run is named; "extracted" figures come from ``signoff sim
+signoff/column_core.toml slew settle`` on the same design that day; "wire-loaded" figures come from
+``make slew-wired`` that day, which runs the slew bench on a copy of the booster with 25 fF on each
+side node and the mirror node and 5 fF on every inner stack node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The trigger node moved on the sinks' leftover: at the 0.6 V that a stack of six needs, each
+       triode sink took about 7 of the 9 uA DCS tail, so about 2 uA charged 30 fF (schematic) or 75 fF
+       (drawn): 6.5 to 7.2 ns and 21.7 to 22.8 ns of turn-on, and the added current reached 90% only
+       near 200 mV of column error.
+     - serious
+     - Sinks cascoded on VCASN, so each keeps its 0.6 share while the side node rises and the whole
+       difference (6 uA of a 15 uA tail) charges it; leg and diode units are stacks of four (0.5 V of
+       swing). Turn-on at the worse of 0111 and 1111: 5.6 to 5.9 ns (schematic), 7.7 to 9.1 ns
+       (wire-loaded), 17.5 to 19.4 ns on the present drawing (extracted, listed in
+       signoff/pending). The 5 ns aim is met on neither; the side node's 25 fF of wiring costs
+       about 2 ns.
+     - row booster_delay at tt, ss and ff; ``make slew-wired``.
+   * - R10
+     - Turn-on grew as the code fell (17.4 ns at 0001 on the schematic, 0001 adding nothing when
+       drawn), and a boost under 0.1 uA made the slew measure exit, losing every figure.
+     - serious
+     - Short-channel mirror (about 30 fF of gates) held near threshold by a 0.15 uA standing current
+       in place of the bleed; its copy adds 30 to 50 nA to the tail in both codes. The measure times
+       every code in both directions, prints ``booster_on_CODE_DIRECTION = 0`` for a code that never
+       turns on, and the row takes the worse of 0111 and 1111; code 0001 is printed without a bound:
+       6.1 to 6.4 ns (schematic), 9.4 to 10.6 ns (wire-loaded).
+     - tests/test_slew.py (per-code delays, a code with no boost, worse of two in both orders);
+       row booster_delay.
+   * - R11
+     - The static split pinned code 1111 at the class-A ceiling: Is/Cc of 12.3 V/us left a ratio of
+       2.9 needing 85 to 90% of the 33 to 47 V/us ceiling, the top codes bent, and code 1111 settled
+       no sooner than code 0000 on the extracted core.
+     - serious
+     - Cc 0.22 to 0.30 pF (static slew 7.4 to 9.6 V/us over the corners), output load 60 to 66
+       units, boost ratio 3.55 to 3.70 (schematic), 3.34 to 3.52 (wire-loaded). Code 1111 rises
+       at 31.2 V/us at tt, near 80 to 85% of the hand-estimated 36 V/us ceiling, so the 80% aim
+       is not clearly met and the rising steps stay concave (28 to 57% against the 30% stretch
+       row). Code 1111 settles 33 to 48% sooner than code 0000 at every corner (schematic), power
+       177 uW at tt, over the 170 uW aim by the DCS tail, the replica and the six load units.
+     - rows boost_ratio, slew_monotonic, settle_0000, settle_1111, power.
+   * - R12
+     - Slew-recovery overshoot: code 1111's rising step at tt reached 1.000 V against 0.892 V final
+       (2.7 LSB), because the output stage ran at its ceiling and the first stage collapsed.
+     - serious
+     - With the boost held under the ceiling the first stage no longer collapses. The settle bench
+       prints ``overshoot_lsb``: at most 0.62 LSB (ff, code 1111) (schematic, both codes, every corner). A larger
+       first-stage mirror (4.5u x 3u, tried for the offset) brought 2.2 LSB back at ff and was taken
+       back. On the present drawing code 1111 overshoots 1.11 LSB at ff (extracted), because the
+       boost arrives late.
+     - tests/test_settle.py; settle bench, every corner.
+   * - R13
+     - The schematic runs carried no wire loads, so the schematic's 7 ns turn-on became 22 ns when
+       drawn; the weight-8 leg was six 8-finger devices sharing inner nets, which a per-unit layout
+       can't match in LVS.
+     - serious
+     - Every leg and diode unit is its own booster_unit stack in spice/booster.spice and in the
+       layout script's table; ``make slew-wired`` runs the wire-loaded copy (figures above, and
+       with 75 fF on the side nodes and 120 fF on the mirror at tt in doc/design_notes.md).
+     - ``make slew-wired``; LVS in signoff/column_core.toml.
+   * - R14
+     - The slew bench steps the cell caps from one PWL source and the phases from PWL sources, so
+       the booster rows never see the AND drivers' return current through VSS.
+     - moderate
+     - CPU time keeps the block bench in CI. ``make slew-column`` runs the whole column (cells
+       written, phase generator clocked, activations stepped down and up within one transfer phase)
+       at codes 0000, 0001 and 1111 at tt against the block bench: the rates differ by 0.04 to 0.49%
+       (a run on the booster before its replica sinks went in).
+     - ``make slew-column`` (recorded in doc/design_notes.md).
+   * - A1
+     - The booster could stay on at balance at ss: its dead zone there was 8 to 12 mV, under 3 sigma
+       of the amplifier's, the DCS pair's and the sinks' offsets (8 to 13 mV with a 2 um2 pair), and
+       the idle-current row runs only at ff, where the dead zone is widest.
+     - serious
+     - Sinks copy a cascoded replica of the DCS tail's VBP units (16 um2 replica sink, l=2u sinks),
+       DCS pair 8 um2. Dead zone 18 to 35 mV at tt, ss, ff and the four supply and temperature
+       crossings. Offset bench with 40 seeds at tt, ss and ff: settled booster current at most 1.86,
+       1.57 and 2.32% of Is (with the larger first-stage mirror that was later taken back; the
+       booster was the final one).
+     - row booster_idle (ff); the ss and tt runs are recorded in doc/design_notes.md.
+   * - A2
+     - A behavioural two-pole model put code 1111's overshoot at 1.3 to 1.7 LSB, from the second pole
+       against the boosted slew.
+     - moderate
+     - Not seen in the transistors: overshoot_lsb is at most 0.62 LSB (ff, code 1111) on the schematic. No change.
+     - settle bench ``overshoot_lsb``.
+   * - A3
+     - The reset phase runs at a feedback factor of 1 with the column's capacitance on OUT, so its
+       margin scaled from the plan's 70 degrees would be about 52 degrees.
+     - moderate
+     - The loop bench measures both phases; the reset phase reads 85.9 degrees or more at every
+       corner, and transfer 79.9 or more (schematic, 2026-12-23). No change.
+     - row phase_margin (worse of reset and transfer).
+   * - A4
+     - The ceiling was quoted at the nominal load current; at ss and the top of the output range
+       the load gives about 60 uA, about 30 V/us, only 10% above the boosted 27 V/us.
+     - minor
+     - Accepted and stated: code 1111's rising slew sits near 80 to 90% of the ceiling, the cause of
+       the concave rising steps (R11).
+     - rows slew_monotonic and boost_ratio at ss.

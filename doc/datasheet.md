@@ -59,40 +59,40 @@ Minimum and maximum are taken over all figures of a row, with the corner and cod
 
 ### Specification rows
 
-The schematic columns come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-22 22:00 UTC (sha256 109ce40f5665), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22). The extracted columns come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-22 21:55 UTC (sha256 bf2b28566aa2), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22).
+The schematic columns come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The extracted columns come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
 
 | Row | Limit | Unit | Schematic min | typ (tt) | max | Status | Extracted min | typ (tt) | max | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | MAC pattern written, counted and read out: periods whose count decodes wrong, typical | at most 0 |  | 0 (tt, 0000) | 0 | 0 (tt, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | MAC pattern written, counted and read out: periods whose count decodes wrong, every corner | at most 0 |  | 0 (tt, 0000) | 0 | 0 (tt, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Worst \|count error\| over counts 0 to 16, untrimmed, systematic offset included, sampled at the end of the period | at most 0.5 | LSB | 0.0455691 (tt, 1111) | 0.0457491 | 0.0773428 (ff, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Input-referred offset of the amplifier with booster and bias, mean +/- 3 sigma, untrimmed | at least -6, at most 6 | mV | -3.26648 (tt, 0000) | 5.25834 | 5.25834 (tt, 0000) | met on the schematic | -3.72583 (tt, 0000) | 5.99542 | 5.99542 (tt, 0000) | met |
-| Full-scale settling to 0.25 LSB at code 0000 | at most 400 | ns | 65.2036 (ff, 0000) | 68.1957 | 69.6297 (ss, 0000) | met on the schematic | 63.6543 (ff, 0000) | 66.591 | 68.241 (ss, 0000) | met |
-| Full-scale settling to 0.25 LSB at code 1111 | at most 150 | ns | 54.0806 (ss, 1111) | 55.2174 | 56.1898 (ff, 1111) | met on the schematic | 58.9214 (ss, 1111) | 62.2691 | 67.5521 (ff, 1111) | met |
-| Settled supply current at code 1111 over that at code 0000 | at most 1.1 |  | 1.00001 (tt) | 1.00001 | 1.00003 (ff) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Phase margin with the 1 pF load, booster idle, worst of reset and transfer phases | at least 55 | deg | 71.0552 (ff, 0000) | 77.7813 | 82.4215 (ss, 1111) | met on the schematic | 63.7216 (ff, 0000) | 70.3374 | 74.8749 (ss, 1111) | met |
-| Average power at code 1111 and 2.5 MS/s over the 17 counting periods | at most 300 | uW | 155.147 (tt, 1111) | 155.147 | 155.147 (tt, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Model against transistors on full-scale settling at code 1111 | at most 10 | % | 0.89216 (tt) | 0.89216 | 2.14186 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Slew rate over the 16 codes: worst step against the linear step (monotonic when under 100) (stretch) | at most 30 | % | 85.7626 (tt) | 85.7626 | 91.8303 (ff) | missed on the schematic (stretch) | not run | not run | not run | not run (no such row in column_core) |
-| Full-scale settling to 0.25 LSB at code 1111 (stretch) | at most 100 | ns | 54.0806 (ss, 1111) | 55.2174 | 56.1898 (ff, 1111) | met on the schematic (stretch) | 58.9214 (ss, 1111) | 62.2691 | 67.5521 (ff, 1111) | met (stretch) |
+| Worst \|count error\| over counts 0 to 16, untrimmed, systematic offset included, sampled at the end of the period | at most 0.5 | LSB | 0.0478218 (tt, 1111) | 0.0481393 | 0.0806668 (ff, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Input-referred offset of the amplifier with booster and bias, mean +/- 3 sigma, untrimmed | at least -6, at most 6 | mV | -3.17881 (tt, 0000) | 5.34099 | 5.34099 (tt, 0000) | met on the schematic | -3.90956 (tt, 0000) | 5.72936 | 5.72936 (tt, 0000) | met |
+| Full-scale settling to 0.25 LSB at code 0000 | at most 400 | ns | 90.8547 (ff, 0000) | 95.8426 | 99.5729 (ss, 0000) | met on the schematic | 89.3882 (ff, 0000) | 95.8345 | 101.259 (ss, 0000) | met |
+| Full-scale settling to 0.25 LSB at code 1111 | at most 150 | ns | 49.6467 (tt, 1111) | 49.6467 | 66.3947 (ss, 1111) | met on the schematic | 47.3301 (tt, 1111) | 47.3301 | 73.7622 (ff, 1111) | met |
+| Settled supply current at code 1111 over that at code 0000 | at most 1.1 |  | 1 (tt) | 1 | 1.00003 (ff) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Phase margin with the 1 pF load, booster idle, worst of reset and transfer phases | at least 55 | deg | 79.9416 (ff, 1111) | 86.1411 | 90.7723 (ss, 0000) | met on the schematic | 74.7495 (ff, 1111) | 80.4759 | 84.8832 (ss, 1111) | met |
+| Average power at code 1111 and 2.5 MS/s over the 17 counting periods | at most 300 | uW | 176.917 (tt, 1111) | 176.917 | 176.917 (tt, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Model against transistors on full-scale settling at code 1111 | at most 10 | % | 2.2313 (ff) | 8.21149 | 8.21149 (tt) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Slew rate over the 16 codes: worst step against the linear step (monotonic when under 100) (stretch) | at most 30 | % | 28.0445 (ss) | 45.5693 | 56.7313 (ff) | missed on the schematic (stretch) | not run | not run | not run | not run (no such row in column_core) |
+| Full-scale settling to 0.25 LSB at code 1111 (stretch) | at most 100 | ns | 49.6467 (tt, 1111) | 49.6467 | 66.3947 (ss, 1111) | met on the schematic (stretch) | 47.3301 (tt, 1111) | 47.3301 | 73.7622 (ff, 1111) | met (stretch) |
 
 ### Project rows
 
-The schematic columns come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-22 22:00 UTC (sha256 109ce40f5665), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22). The extracted columns come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-22 21:55 UTC (sha256 bf2b28566aa2), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22).
+The schematic columns come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The extracted columns come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
 
 | Row | Limit | Unit | Schematic min | typ (tt) | max | Status | Extracted min | typ (tt) | max | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Settled booster current into the tail over the static tail current, mismatch samples at the fast corner | at most 5 | % | 0.113001 (ff, 1111) | no tt figure | 0.153971 (ff, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Full-scale settling to 0.25 LSB at code 0000, slow devices and capacitors at 85 C | at most 400 | ns | 76.6971 (ss, 0000) | no tt figure | 76.6971 (ss, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Full-scale settling to 0.25 LSB at code 1111, slow devices and capacitors at 85 C | at most 150 | ns | 61.4026 (ss, 1111) | no tt figure | 61.4026 (ss, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Settled booster current into the tail over the static tail current, mismatch samples at the fast corner | at most 5 | % | 1.38148 (ff, 1111) | no tt figure | 2.31599 (ff, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Full-scale settling to 0.25 LSB at code 0000, slow devices and capacitors at 85 C | at most 400 | ns | 110.677 (ss, 0000) | no tt figure | 110.677 (ss, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Full-scale settling to 0.25 LSB at code 1111, slow devices and capacitors at 85 C | at most 150 | ns | 74.2468 (ss, 1111) | no tt figure | 74.2468 (ss, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | Writes and AND read-backs that land wrong at sf and fs, 1.08 and 1.32 V, -20 and 85 C | at most 0 |  | 0 (tt) | 0 | 0 (tt) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Full-scale settling to 0.25 LSB at code 1111, slow devices at 1.32 V and -20 C | at most 150 | ns | 55.7454 (ss, 1111) | no tt figure | 55.7454 (ss, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Settled output of the full-scale step (count 16) against VREF + 13.5 LSB, every corner, both codes | at least -0.5, at most 0.5 | LSB | 0.0317391 (tt, 0000) | 0.0326849 | 0.0467071 (ff, 1111) | met on the schematic | 0.0304618 (tt, 0000) | 0.0327792 | 0.0524022 (ff, 1111) | met |
-| Slew rate over the 16 codes, worse of rising and falling: every step positive and under twice the linear step | at most 100 | % | 85.7626 (tt) | 85.7626 | 91.8303 (ff) | met on the schematic | 131.662 (ss) | 133.699 | 134.766 (ff) | missed |
-| Slew rate at code 1111 over code 0000, worse of rising and falling (130 ns unboosted against 45 ns boosted) | at least 2.9 |  | 3.31624 (ff) | 3.43667 | 3.43667 (tt) | met on the schematic | 1.75198 (ss) | 1.82389 | 2.07797 (ff) | missed |
-| Cells' charge stepped to the booster's added current reaching half its peak, code 1111, worse of rising and falling | at most 10 | ns | 6.45053 (ff) | 6.93603 | 7.23367 (ss) | met on the schematic | 21.7106 (ff) | 22.8206 | 22.8206 (tt) | missed |
-| The model's slew at code 1111 over code 0000, worse of rising and falling, fitted from the same corner's block runs | at least 2.9 |  | 3.31624 (ff) | 3.43667 | 3.43667 (tt) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Worst \|count error\| at counts 0, 8 and 16 with transistor and capacitor mismatch, fixed seeds | at most 0.5 | LSB | 0.012729 (ss, 1111) | 0.133047 | 0.171901 (ss, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Full-scale settling to 0.25 LSB at code 1111, slow devices at 1.32 V and -20 C | at most 150 | ns | 64.9249 (ss, 1111) | no tt figure | 64.9249 (ss, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Settled output of the full-scale step (count 16) against VREF + 13.5 LSB, every corner, both codes | at least -0.5, at most 0.5 | LSB | 0.0338964 (tt, 0000) | 0.0390124 | 0.0524941 (ff, 1111) | met on the schematic | -0.226963 (ff, 0000) | -0.220316 | -0.190638 (ss, 1111) | met |
+| Slew rate over the 16 codes, worse of rising and falling: every step positive and under twice the linear step | at most 100 | % | 28.0445 (ss) | 45.5693 | 56.7313 (ff) | met on the schematic | 69.9756 (ss) | 88.9191 | 90.3653 (ff) | met |
+| Slew rate at code 1111 over code 0000, worse of rising and falling (130 ns unboosted against 45 ns boosted) | at least 2.9 |  | 3.54959 (ss) | 3.70172 | 3.70172 (tt) | met on the schematic | 2.71863 (ss) | 2.93351 | 2.93351 (tt) | missed |
+| Cells' charge stepped to the booster's added current reaching half its peak, code 1111, worse of rising and falling | at most 10 | ns | 5.57078 (tt) | 5.57078 | 5.86451 (ss) | met on the schematic | 17.53 (ff) | 17.9645 | 19.4298 (ss) | missed |
+| The model's slew at code 1111 over code 0000, worse of rising and falling, fitted from the same corner's block runs | at least 2.9 |  | 3.40747 (ss) | 3.70172 | 3.70172 (tt) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Worst \|count error\| at counts 0, 8 and 16 with transistor and capacitor mismatch, fixed seeds | at most 0.5 | LSB | 0.0106059 (ss, 0000) | 0.135014 | 0.174576 (ss, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | S1 open (PHI1E fallen, PHI1E_B risen) to S2 starting to open, so the loop absorbs S1's charge | at least 1 | ns | 1.318 (ff) | 1.802 | 2.798 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | S2 open to PHI2 rising, so the offset-cap kick is never fed back through S2 | at least 1 | ns | 1.298 (ff) | 1.715 | 2.6 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | PHI2 fallen before any reset switch starts to close (non-overlap) | at least 0 | ns | 0.5 (ff) | 0.643 | 0.926 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
@@ -100,35 +100,35 @@ The schematic columns come from the nougat_column run (schematic) with verdict P
 
 ### Model bench rows
 
-These rows come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-22 22:00 UTC (sha256 109ce40f5665), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22).
+These rows come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Model against transistors on full-scale settling at code 1111 | at most 10 % | 0.89216 % | 2.14186 % | 1.24909 % | met on the schematic |
-| The model's slew at code 1111 over code 0000, worse of rising and falling, fitted from the same corner's block runs | at least 2.9  | 3.43667 | 3.37475 | 3.31624 | met on the schematic |
+| Model against transistors on full-scale settling at code 1111 | at most 10 % | 8.21149 % | 6.45857 % | 2.2313 % | met on the schematic |
+| The model's slew at code 1111 over code 0000, worse of rising and falling, fitted from the same corner's block runs | at least 2.9  | 3.70172 | 3.40747 | 3.55095 | met on the schematic |
 
 ### Model sweep
 
-Worst final error and slowest settling over counts 0 to 16 at each code, from the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-22 21:36 UTC.
+Worst final error and slowest settling over counts 0 to 16 at each code, from the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 05:01 UTC.
 
 | Code | Worst final error (LSB) | at count | Slowest settling (ns) | at count |
 |---|---|---|---|---|
-| 0000 | 0.03308 | 0 | 67.5 | 16 |
-| 0001 | 0.03206 | 0 | 67.8 | 16 |
-| 0010 | 0.03243 | 0 | 67.2 | 16 |
-| 0011 | 0.03323 | 1 | 63.1 | 16 |
-| 0100 | 0.03353 | 0 | 57.06 | 16 |
-| 0101 | 0.03188 | 0 | 51.68 | 16 |
-| 0110 | 0.0333 | 0 | 57.93 | 16 |
-| 0111 | 0.03327 | 0 | 61.89 | 16 |
-| 1000 | 0.03411 | 0 | 62.64 | 16 |
-| 1001 | 0.03232 | 0 | 62.74 | 16 |
-| 1010 | 0.03303 | 0 | 62.47 | 16 |
-| 1011 | 0.03298 | 0 | 62.91 | 16 |
-| 1100 | 0.03339 | 0 | 62.92 | 16 |
-| 1101 | 0.03456 | 0 | 63.07 | 16 |
-| 1110 | 0.03303 | 0 | 62.67 | 16 |
-| 1111 | 0.0322 | 0 | 62.87 | 16 |
+| 0000 | -0.25014 | 16 | 95.04 | 16 |
+| 0001 | -0.24995 | 16 | 88.66 | 16 |
+| 0010 | -0.25071 | 16 | 82.65 | 16 |
+| 0011 | -0.25041 | 16 | 78.13 | 16 |
+| 0100 | -0.2502 | 16 | 74.46 | 16 |
+| 0101 | -0.25006 | 16 | 70.21 | 16 |
+| 0110 | -0.25051 | 16 | 66.25 | 16 |
+| 0111 | -0.25069 | 16 | 61.42 | 16 |
+| 1000 | -0.25054 | 16 | 57.21 | 16 |
+| 1001 | -0.2504 | 16 | 52.92 | 16 |
+| 1010 | -0.25059 | 16 | 49.93 | 16 |
+| 1011 | -0.25014 | 16 | 45.63 | 16 |
+| 1100 | -0.25008 | 16 | 43.29 | 0 |
+| 1101 | -0.251 | 16 | 42.21 | 0 |
+| 1110 | -0.25134 | 16 | 43.68 | 0 |
+| 1111 | -0.25081 | 16 | 48.46 | 16 |
 
 ## Plots
 
@@ -136,34 +136,34 @@ Worst final error and slowest settling over counts 0 to 16 at each code, from th
 
 ![Full-scale settling](datasheet_settling.png)
 
-Full-scale step (count 16) at tt over the first 200 ns after the CLK fall. The solid trace is the extracted core inside the schematic column, from the settle bench of the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-22 21:55 UTC (sha256 bf2b28566aa2), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22). The dashed trace is the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-22 21:36 UTC. The lower plots give the output relative to the settled transistor level in LSB, with the 0.25 LSB band and the settling time measured by the settle bench.
+Full-scale step (count 16) at tt over the first 200 ns after the CLK fall. The solid trace is the extracted core inside the schematic column, from the settle bench of the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The dashed trace is the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 05:01 UTC. The lower plots give the output relative to the settled transistor level in LSB, with the 0.25 LSB band and the settling time measured by the settle bench.
 
 ### Slew rate against code
 
 ![Slew rate against code](datasheet_slew.png)
 
-Slew rate of the output against the booster code at tt, ss and ff, from the slew bench. Rising steps are solid and falling steps dashed. The schematic plots come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-22 22:00 UTC (sha256 109ce40f5665), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22). The extracted layout plots come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-22 21:55 UTC (sha256 bf2b28566aa2), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22).
+Slew rate of the output against the booster code at tt, ss and ff, from the slew bench. Rising steps are solid and falling steps dashed. The schematic plots come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The extracted layout plots come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
 
 ### Count error against count
 
 ![Count error against count](datasheet_count_error.png)
 
-Output error against the count at tt, ss and ff, with one point for each period of the written MAC pattern (column bench). The figures come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-22 22:00 UTC (sha256 109ce40f5665), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22).
+Output error against the count at tt, ss and ff, with one point for each period of the written MAC pattern (column bench). The figures come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
 
 ### Offset
 
 ![Offset](datasheet_offset.png)
 
-Input-referred offset at tt with mismatch, one seed for each sample, at both codes (offset bench). The dashed lines mark the limit of +/-6 mV. The schematic plots come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-22 22:00 UTC (sha256 109ce40f5665), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22). The extracted layout plots come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-22 21:55 UTC (sha256 bf2b28566aa2), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22).
+Input-referred offset at tt with mismatch, one seed for each sample, at both codes (offset bench). The dashed lines mark the limit of +/-6 mV. The schematic plots come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The extracted layout plots come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
 
 ### Random-MAC error (model)
 
 ![Random-MAC error (model)](datasheet_model_histogram.png)
 
-Error of random MAC periods from the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-22 21:36 UTC. At code 0000 the mean is 0.03032 LSB, sigma 0.01491 LSB and worst 0.09276 LSB. At code 1111 the mean is 0.03032 LSB, sigma 0.01491 LSB and worst 0.09276 LSB.
+Error of random MAC periods from the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 05:01 UTC. At code 0000 the mean is -0.01796 LSB, sigma 0.03725 LSB and worst 0.1904 LSB. At code 1111 the mean is -0.01796 LSB, sigma 0.03725 LSB and worst 0.1904 LSB.
 
 ### Layout of the core
 
 ![column_core layout](column_core_layout.png)
 
-The drawn column_core, pictured by layout/picture.py (doc/column_core_layout.png). The column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-22 21:55 UTC (sha256 bf2b28566aa2), from the clean-clone CI run of commit f77035a (.ci/run, 2026-12-22) reports DRC pass (no violation) and LVS pass (108 devices and 12 ports match).
+The drawn column_core, pictured by layout/picture.py (doc/column_core_layout.png). The column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23) reports DRC pass (no violation) and LVS pass (196 devices and 12 ports match).

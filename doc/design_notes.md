@@ -110,6 +110,15 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   to 3.2 to 4.5 mV in the same run, but was taken back for the rising steps. Not mended; listed in
   signoff/pending.
 
+- **Larger first-stage mirror brought the overshoot back.** With the booster redesigned, the
+  mirror pair went to 4.5u x 3u again for the offset, and the offset bench gave -2.25 to +4.46 mV
+  (mean +/- 3 sigma, 40 seeds, tt; `signoff sim signoff/nougat_column.toml offset`, 2026-12-23),
+  inside the 4.5 mV aim. But the settle bench then read an overshoot of 2.18 LSB and 75.8 ns at ff
+  and code 1111 (the CI rehearsal of commit cfeb476), because the larger mirror gate lags the
+  booster's current. At 3u x 2u the settle bench reads 0.62 LSB and 53.0 ns at ff (`signoff sim
+  signoff/nougat_column.toml settle`, 2026-12-23), so the mirror
+  went back and the offset aim stays open (5.3 mV).
+
 ## Bias
 
 - **Reference cascode in triode at ff.** The IREF node sat at 0.17 V with an l=2u reference of W/L 2.
@@ -255,16 +264,22 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   first stage collapses and the slope falls. The output load went from 60 to 66 units and the boost
   was sized so that code 1111 rises at about 31 V/us at tt, near 85% of the hand-estimated ceiling
   (66 uA over about 1.8 pF on OUT).
+- **Rising steps under mismatch.** The slew bench at tt with 20 fixed seeds (`signoff sim
+  signoff/nougat_column.toml slew --corner tt --samples 20`, 2026-12-23, schematic) now reverses a
+  rising step in 1 of 20 seeds (106.9% of the linear step) against 13 of 20 (worst 211%) before the
+  redesign; the falling steps stay under 69% and the boost ratio is 3.48 to 3.95. The rising curve
+  is still concave near the ceiling, so a few percent of spread at the top codes can still reverse
+  a step.
 - **Wire loads the layout must hold.** `make slew-wired` (2026-12-23, schematic core with lumped
   kit capacitors in a copy of the booster, outside CI) gives, with 25 fF on each side node and on
   the mirror node and 5 fF on every inner stack node, a boost ratio of 3.52, 3.34 and 3.42, rising
   or falling steps of at most 45.2, 29.2 and 53.9% of the linear step, and a turn-on at the worse of
   codes 0111 and 1111 of 8.1, 9.1 and 7.7 ns at tt, ss and ff (code 0001: 9.7, 10.6 and 9.4 ns).
   With 75 fF on each side node and 120 fF on the mirror (`make slew-wired SIDE=75 MIRROR=120
-  CORNERS=tt`), near the loads of the present drawing, the turn-on grows to about 14 ns and misses
-  booster_delay (13.9 ns and a ratio of 2.91 in a run the same day with a larger first-stage mirror
-  that was later taken back). So the rows hold only in a layout that keeps those nodes near 25 fF;
-  the present drawing puts 85, 80 and 92 fF on them and stays in signoff/pending.
+  CORNERS=tt`), near the loads of the present drawing, the ratio is 3.17 and the turn-on 13.9 ns
+  (code 0001: 18.6 ns), which misses booster_delay. So the rows hold only in a layout that keeps
+  those nodes near 25 fF;
+  the present drawing puts 90, 81 and 103 fF on them and stays in signoff/pending.
 - **Step levels read on the edge kicks.** The slew measure took each step's levels from the first
   and last samples of its window, and both fall on an edge kick: the rising step's end level came
   from the falling step's kick (1.03 V against 0.89 V settled). A 0.1 ns shift of the edge moved code
@@ -308,6 +323,18 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   a `case` on strings (it aborts at run time). The model reads its figures as "name index value"
   lines through an if-else chain.
 
+- **Margin past 90 degrees.** With the nulling resistor's zero, the loop bench read 90.8 degrees in
+  transfer at ss, and the fit stopped, because a loop of two poles can't give more than 90. Such a
+  loop is now taken as one pole at the same crossover.
+- **Fit blind to the last few mV.** The boosted steps arrive 10 to 20 mV short of their final value
+  and creep in on the loop, so the crossing of the 0.25 LSB band hangs on a few mV. With each sample
+  weighted by the inverse of its distance from the final value plus 0.25 LSB, the model settled
+  10.1% sooner than the transistors at tt (44.6 against 49.6 ns, model bench, schematic,
+  2026-12-23). Weighting by the distance plus 1/16 LSB gives 45.6 ns at tt, 62.1 against 66.4 ns at
+  ss (the settle bench's figure, since that model run had stopped at the fit) and 54.2 against
+  53.0 ns at ff on the same runs. A negative landing and a weight peaked at the
+  band edge were tried on the same runs and did not help (45.2 ns at tt at best).
+
 ## Layout
 
 - **Generator fingers under 0.3 um.** A 0.2 um NMOS finger with its gate contact on top gave 140 M1.d,
@@ -334,6 +361,17 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   at tt, still over the 10 ns row. The rest comes from the span of the interdigitated banks. One
   six-device stack per leg unit would keep every inner node inside its stack and drop 40 inner-node
   tracks.
+- **Finger width divided as integers.** With the sinks at 21u in 15 fingers, Tcl's `expr` divided
+  two integers and drew 1 um fingers; LVS caught the sinks at W=15. The table's widths are now
+  divided as reals.
+- **Narrow finger under Metal1's minimum area.** The standing-current device's single 0.4u finger
+  left 2 M1.d errors, so Metal1 is grown under every contact of a finger under 0.5 um (it was under
+  0.3 um).
+- **Unit stacks drawn one strip each.** The table lists every leg and diode unit as its own stack
+  of four, so each is one diffusion strip with its own inner nodes, and LVS matches them to the
+  schematic's booster_unit instances (196 devices). The banks keep their interdigitated order. The
+  side nodes and the mirror node still run across both banks on the channel tracks and extract at
+  90, 81 and 103 fF.
 - **Extracted core too slow for the column benches.** Every finger extracts as its own device and
   the wiring adds about 1,000 capacitors, so the extracted core runs about four times slower than
   its schematic. The column and mismatch benches keep the schematic core, and the drawn core's own
@@ -382,6 +420,14 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   against 8.43, 9.99 and 31.25; falling 8.38, 9.95 and 33.91 against 8.40, 9.96 and 33.97), so the
   block bench stays in CI. These
   figures are from the booster as it stood at 02:20 that day, before the replica sinks went in.
+- **CPU time of the redesigned booster.** The CI rehearsal of commit cfeb476 took 269 CPU-minutes
+  (user plus system) against about 149 before, with other runs on the machine beside it: every leg
+  unit is now its own stack, so the booster has about 165 devices in the schematic against 70. The
+  offset deck ran 2 us with a 1 ns step for a DC figure; at 1 us with a 5 ns step six seeds gave the
+  same offsets and booster currents to the last printed digit at a third of the CPU time. The column
+  bench with its step capped at 1 ns instead of 0.5 ns gave the same count error (0.04782 LSB) and
+  power (176.92 uW) at tt and code 1111 in 16% less CPU time, so the column, mismatch and idle
+  benches take the 1 ns cap; the settle and slew benches keep 0.5 ns.
 - **Crossings table.** It looked for runs one folder too high, asked the settle bench for the
   turn-on figure that moved to the slew bench, and make crossings stopped at the first missed row.
   Every crossing now runs, the table lists the rows missed, and the target fails after writing it.
