@@ -279,7 +279,8 @@ side node and the mirror node and 5 fF on every inner stack node.
        (2.7 LSB), because the output stage ran at its ceiling and the first stage collapsed.
      - serious
      - With the boost held under the ceiling the first stage no longer collapses. The settle bench
-       prints ``overshoot_lsb``: at most 0.62 LSB (ff, code 1111) (schematic, both codes, every corner). A larger
+       prints ``overshoot_lsb``: at most 0.62 LSB on the schematic over both codes and every corner
+       (ff, code 1111). A larger
        first-stage mirror (4.5u x 3u, tried for the offset) brought 2.2 LSB back at ff and was taken
        back. On the present drawing code 1111 overshoots 1.11 LSB at ff (extracted), because the
        boost arrives late.
@@ -317,7 +318,7 @@ side node and the mirror node and 5 fF on every inner stack node.
      - A behavioural two-pole model put code 1111's overshoot at 1.3 to 1.7 LSB, from the second pole
        against the boosted slew.
      - moderate
-     - Not seen in the transistors: overshoot_lsb is at most 0.62 LSB (ff, code 1111) on the schematic. No change.
+     - Not seen in the transistors: overshoot_lsb is at most 0.62 LSB on the schematic (ff, code 1111). No change.
      - settle bench ``overshoot_lsb``.
    * - A3
      - The reset phase runs at a feedback factor of 1 with the column's capacitance on OUT, so its

@@ -140,7 +140,7 @@ Its table also lists code 0000's settling against the 100 ns stretch row of code
 target sweeps both codes through that row; those lines are not misses.
 
 The layout (doc/column_core_layout.png, drawn by `make layout` and pictured by layout/picture.py)
-is 19,451 um2. It holds a common-centroid input pair with dummies, both booster leg banks
+is 19,259 um2. It holds a common-centroid input pair with dummies, both booster leg banks
 interdigitated from four-device unit stacks (one diffusion strip a unit) with dummies at the ends,
 matched mirror pairs side by side, Cc and Rz, and substrate and well taps. DRC is clean in the kit's
 KLayout deck and LVS matches 196 devices and 12 ports. The script still packs its wiring into

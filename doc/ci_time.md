@@ -24,16 +24,16 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
-`bash .ci/run` on a clean clone of commit cbd7b7c, with an empty HOME and CI=true, on this machine's
-8 cores (2026-12-23), under `/usr/bin/time -v`: exit 0 in 36.0 min, of which `make test` took
-2,131 s, with 11,943 s of user time and 54 s of system time, 200 CPU-minutes in all. `make
-crossings` and `make model-fit` ran beside it on the same machine, so its wall time is longer than
-it would be alone; the CPU time counts only the CI's own processes. A rehearsal on commit cfeb476
-the same day took 269 CPU-minutes with other runs beside it; its offset deck (2 us at a 1 ns step),
-its 0.5 ns step cap on the column and mismatch benches and a first-stage mirror that slowed the
-settle runs were changed before cbd7b7c (doc/design_notes.md, Benches and tools).
+`bash .ci/run` on a clean clone of commit 06b9f50, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 29.6 min, of
+which `make test` took 1,756 s, with 11,818 s of user time and 48 s of system time, 198 CPU-minutes
+in all. The clean clone of commit cbd7b7c an hour earlier, with the same benches, took 36.0 min
+and 200 CPU-minutes, with `make crossings` and `make model-fit` running beside it. A rehearsal on
+commit cfeb476 the same day took 269 CPU-minutes with other runs beside it; its offset deck (2 us at
+a 1 ns step), its 0.5 ns step cap on the column and mismatch benches and a first-stage mirror that
+slowed the settle runs were changed before cbd7b7c (doc/design_notes.md, Benches and tools).
 
-The 200 CPU-minutes are over the 150 that keep CI within 120 minutes on a 2-core machine, so
+The 198 CPU-minutes are over the 150 that keep CI within 120 minutes on a 2-core machine, so
 ci_time is in signoff/pending. The redesigned booster writes every leg and diode unit as its own
 series stack, which takes the booster from about 70 to about 165 schematic devices, and the drawn
 core has more fingers. By the ngspice logs of the rehearsal, the mismatch bench (48 runs) and the
