@@ -18,7 +18,7 @@ import numpy as np
 from measure.column import STEPS
 from measure.log import MeasureError, need, read_values
 from measure.settle import BAND_LSB, settle_time
-from measure.slew import slew_rate
+from measure.slew import step_rates
 from measure.wave import read_real
 from model import run as model_run
 from model.fit import fit_corner
@@ -109,7 +109,7 @@ def model_boost(folder, parameters):
     rates = {}
     for code in (0, CODE):
         time, volts = model_run.read_wave(model_run.simulate(folder, parameters, "slew", code, f"slew_{code}.txt"))
-        rates[code] = (slew_rate(time, volts, first, first + hold), -slew_rate(time, volts, first + hold, first + 2 * hold))
+        rates[code] = step_rates(time, volts, first, first + hold)
     if min(rates[0] + rates[CODE]) <= 0:
         raise MeasureError("a model step went the wrong way")
     return tuple(rates[CODE][index] / rates[0][index] for index in (0, 1))
