@@ -18,7 +18,7 @@ CROSSINGS := ss:1.32:-20 ff:1.08:85 ss:1.08:85 ff:1.32:-20 ssbcs:: ffwcs::
 
 STIMULUS := bench/column_stimulus.inc bench/mismatch_stimulus.inc
 
-.PHONY: all venv stimulus sim-typ corners mismatch crossings test layout-gds layout model-fit model-run datasheet clean
+.PHONY: all venv stimulus sim-typ corners mismatch crossings test layout-gds layout wiring model-fit model-run datasheet clean
 
 all: stimulus
 
@@ -97,8 +97,17 @@ layout-gds:
 layout: layout-gds
 	signoff run signoff/column_core.toml --only drc,lvs,pex
 
-# The fit runs the core's block benches on the drawn and extracted core, outside CI. The extracted
-# core misses its slew rows, so signoff sim's verdict does not stop the fit; a missing run does.
+# Wiring capacitance of the drawn core on the booster's nodes, against the loads of make slew-wired.
+# The old netlist goes first, so a failed extraction is not measured. A missed aim is printed and
+# does not stop make; a netlist the measure can't read does.
+wiring: layout-gds $(VENV)
+	rm -f build/extracted/column_core.spice
+	signoff extract signoff/column_core.toml column_core
+	$(PYTHON) -m measure.wiring build/extracted/column_core.spice
+
+# The fit runs the core's block benches on the drawn and extracted core at one corner and writes the
+# committed model/parameters_CORNER.json, outside CI (CI fits the model again in its model bench).
+# A missed row does not stop the fit; a missing run does.
 CORNER ?= tt
 # mismatch samples whose mean is the model's offset
 MODEL_SEEDS ?= 8

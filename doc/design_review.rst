@@ -334,3 +334,74 @@ side node and the mirror node and 5 fF on every inner stack node.
      - Accepted and stated: code 1111's rising slew sits near 80 to 90% of the ceiling, the cause of
        the concave rising steps (R11).
      - rows slew_monotonic and boost_ratio at ss.
+
+
+Review of the hand floorplan
+----------------------------
+
+The drawn core was reviewed from its extracted netlist (node capacitances read by ``make wiring``)
+and the extracted core's settle, slew and offset runs. Figures named "extracted" come from
+``signoff run signoff/column_core.toml`` and ``signoff run signoff/nougat_column.toml`` on the
+design of this section, which run the drawn and extracted core inside the schematic column
+(2026-12-23); "schematic" figures come from ``signoff sim ... --schematic`` runs of the same day,
+named in doc/design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The layout script was a general router: it placed rows of unit fingers and packed every net
+       into channel tracks, so the most sensitive nets ran longest. Its netlist carried 89.5 and
+       80.5 fF on the booster's side nodes, 103.2 fF on its mirror node, 47.1 fF on the amplifier's
+       tail and 48.2 fF on INN; the booster turned on 17.5 to 19.4 ns after the step and the boost
+       ratio fell to 2.72 at ss (extracted).
+     - serious
+     - A hand floorplan: bias bottom left, booster bottom right, amplifier across the top, each
+       group at chosen coordinates and each route written out, 5,556 um2. Wiring 20.2 to 23.1 fF
+       on the side nodes, 18.9 fF on the mirror node, 11.3 fF on the tail, 20.8 fF on INN and at
+       most 0.2 fF on an inner stack node. Turn-on 8.6 to 9.0 ns, boost ratio 3.17 to 3.37
+       (extracted).
+     - ``make wiring`` (tests/test_wiring.py); rows booster_delay and boost_ratio on the extracted
+       core in both configurations.
+   * - R16
+     - The extracted core's full-scale error was -0.19 to -0.23 LSB at every corner against +0.04
+       on the schematic: the old netlist coupled INN to OUT by 14.2 fF, beside the 0.74 pF of Cf,
+       about 1.9% of extra closed-loop gain.
+     - moderate
+     - OUT stays away from INN in the floorplan (no capacitance between them in the netlist);
+       +0.022 to +0.033 LSB (extracted).
+     - row full_scale_error.
+   * - R17
+     - The first hand drawing put each sink in four 9.75 um fingers. Each finger extracts as its own
+       device, and a wider finger carries more current per micron at the same gate voltage, so the
+       sinks took more than their share of the DCS tail and the booster never turned on (code
+       1111 settled in 94 ns, as code 0000). LVS compares total widths, so it passed.
+     - serious
+     - Sixteen 2.44 um fingers a sink in four strips, the DCS tail in fifteen 4 um fingers as the
+       bias's VBP unit, and every ng in the schematic as drawn, so that the schematic runs the same
+       finger widths.
+     - rows boost_ratio and booster_delay on the extracted core.
+   * - R18
+     - The offset row had no margin: with the schematic writing the drawn fingers, the draws
+       changed and the offset read 6.22 mV (schematic) and 6.15 mV (extracted) of mean + 3 sigma
+       at tt against 6 mV, over 1.1 mV of systematic offset that the drawing does not change.
+     - serious
+     - First-stage mirror at W/L 1 (2.5u x 2.5u) and a 12u driver, which brings FIRST nearer
+       MIRROR: -3.66 to +4.36 mV at tt, and at most 4.86 mV at ss and ff with every leg switch
+       closed (extracted). The overshoot at ff and code 1111 rose to 1.14 LSB, over its 1 LSB
+       stretch row, with that step settled in 65 ns.
+     - rows offset and offset_corners (signoff/column_core.toml), offset (signoff/nougat_column.toml).
+   * - R19
+     - The whole column's rows ran the schematic core, because the old extracted core ran about four
+       times slower than its schematic.
+     - moderate
+     - The hand floorplan extracts 379 devices and 939 capacitors (454 and 743 before) and runs
+       near the schematic's time, so signoff/nougat_column.toml runs the extracted core in every
+       bench.
+     - every row of signoff/nougat_column.toml; CI time in doc/ci_time.md.

@@ -16,5 +16,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
 view.zoom_box(box)
-width = 1600
+width = 800
 view.save_image(png, width, round(width * box.height() / box.width()))

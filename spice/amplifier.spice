@@ -18,14 +18,14 @@ xcasm MIRROR CASCODE MIRRORSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
 xcasf FIRST CASCODE FIRSTSOURCE VSS sg13_lv_nmos w=8u l=1u ng=2
 * The mirror gate must follow the booster's current within a few ns, or the first stage keeps
 * pulling FIRST down after the slew and the output overshoots, so its gate area is kept small.
-* Its W/L of 1.5 keeps MIRROR low enough at the boosted current that xinn stays saturated and
-* xinp steals little of the tail while the output rises. Its threshold mismatch is the largest
-* share of the input offset (1.5 mV sigma against 0.47 mV for the pair), but a larger mirror pushed
-* the rising steps past slew_monotonic at ff.
-* small gate, W/L for boosted headroom
-xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
+* Its W/L of 1 keeps MIRROR low enough at the boosted current that xinn stays saturated and
+* xinp steals little of the tail while the output rises, and lowers its transconductance against
+* the pair's: its threshold mismatch is the largest share of the input offset. W/L 1.5 gave 1.7 mV
+* sigma, W/L 0.67 cut the boost ratio to 2.6 at ff, and a larger gate overshot at ff.
+* 6.25 um2 gate, W/L 1 between offset and boosted headroom
+xmirm MIRRORSOURCE MIRROR VSS VSS sg13_lv_nmos w=2.5u l=2.5u ng=2
 * matches xmirm
-xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=3u l=2u
+xmirf FIRSTSOURCE MIRROR VSS VSS sg13_lv_nmos w=2.5u l=2.5u ng=2
 
 * cascode level
 * one unit of VBP
@@ -39,15 +39,17 @@ xcasd CASCODE CASCODE VSS VSS sg13_lv_nmos w=0.6u l=4u
 * eight VBN units, 8 uA
 xobias_sink OUTBIAS VBN VSS VSS sg13_lv_nmos w=16u l=1u ng=8
 * eight units at the load's length
-xobias_diode OUTBIAS OUTBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=8
+xobias_diode OUTBIAS OUTBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
 
 * output stage
 * The driver is narrow so that it is nearly off at the lowest level the cascoded mirror can pull
-* FIRST to; a wider one keeps sinking the load's current and caps the rising slew.
-xdrive OUT FIRST VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+* FIRST to; a wider one keeps sinking the load's current and caps the rising slew. A narrower one
+* lifts FIRST above MIRROR, and the pair's drains apart: at 8u FIRST sat 0.23 V above MIRROR, for
+* 1.1 mV of systematic offset; at 12u it is 0.15 V and 0.65 mV.
+xdrive OUT FIRST VSS VSS sg13_lv_nmos w=12u l=1u ng=3
 * 66 units, so code 1111's rising slew stays near 80% of load current over the 1.8 pF on OUT;
 * l=0.5u halves its drain capacitance
-xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=132u l=0.5u ng=66
+xload OUT OUTBIAS VDD VDD sg13_lv_pmos w=132u l=0.5u ng=12
 
 * Miller compensation
 * 0.30 pF, static slew near 8 V/us

@@ -15,9 +15,9 @@ xdevice4 inner3 GATE BOTTOM VSS sg13_lv_nmos w=0.2u l=0.13u
 
 * dynamic current source
 * 15 uA so that the side node rises 0.45 V in about 4 ns
-xtail common VBP VDD VDD sg13_lv_pmos w=60u l=1u ng=15 $ fifteen VBP units
-xpairp sidep INP common VDD sg13_lv_pmos w=16u l=0.5u ng=8 $ weak inversion; 8 um2 keeps its offset near 1.4 mV
-xpairn siden INN common VDD sg13_lv_pmos w=16u l=0.5u ng=8 $ weak inversion; 8 um2 keeps its offset near 1.4 mV
+xtail common VBP VDD VDD sg13_lv_pmos w=60u l=1u ng=15 $ fifteen VBP units, 4 um fingers as the bias draws them
+xpairp sidep INP common VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion; 8 um2 keeps its offset near 1.4 mV
+xpairn siden INN common VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion; 8 um2 keeps its offset near 1.4 mV
 
 * sink reference
 * The sinks copy a VBP unit through their own cascoded diode, so their share of the DCS tail is a
@@ -30,10 +30,10 @@ xreplica_sink reference_sink reference VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 16 
 * cascoded sinks
 * The cascode holds the sink's drain near 0.1 V, so the sink keeps its share of the tail while the
 * side node rises and the whole difference charges it. Both sinks sit in triode at balance.
-xcascp sidep VCASN sinkp VSS sg13_lv_nmos w=20u l=0.5u ng=10 $ wide, so it never limits the sink
-xsinkp sinkp reference VSS VSS sg13_lv_nmos w=39u l=2u ng=15 $ 4.9 times the replica, dead zone 18 to 35 mV
-xcascn siden VCASN sinkn VSS sg13_lv_nmos w=20u l=0.5u ng=10 $ wide, so it never limits the sink
-xsinkn sinkn reference VSS VSS sg13_lv_nmos w=39u l=2u ng=15 $ 4.9 times the replica, dead zone 18 to 35 mV
+xcascp sidep VCASN sinkp VSS sg13_lv_nmos w=20u l=0.5u ng=4 $ wide, so it never limits the sink
+xsinkp sinkp reference VSS VSS sg13_lv_nmos w=39.04u l=2u ng=16 $ 4.9 times the replica, dead zone 18 to 35 mV; 2.44 um fingers
+xcascn siden VCASN sinkn VSS sg13_lv_nmos w=20u l=0.5u ng=4 $ wide, so it never limits the sink
+xsinkn sinkn reference VSS VSS sg13_lv_nmos w=39.04u l=2u ng=16 $ 4.9 times the replica, dead zone 18 to 35 mV; 2.44 um fingers
 
 * residual diode on the INP side, three units for a leg gain of 5
 xdiodep1 sidep sidep VSS VSS booster_unit
@@ -91,8 +91,8 @@ xswitchn3 mirror CODE3 legn3 VSS sg13_lv_nmos w=1.6u l=0.13u ng=8 $ one finger a
 
 * mirror into the amplifier tail
 * Short channels keep the mirror gate near 30 fF, so the legs move it within a few ns at every code.
-xmirror mirror mirror VDD VDD sg13_lv_pmos w=6u l=0.25u ng=3 $ takes the legs' 33 uA at code 1111
-xcopy TAIL mirror VDD_BOOST VDD sg13_lv_pmos w=1.6u l=0.25u ng=2 $ 0.27 of the legs, 8.9 uA at code 1111
+xmirror mirror mirror VDD VDD sg13_lv_pmos w=6u l=0.25u ng=1 $ takes the legs' 33 uA at code 1111
+xcopy TAIL mirror VDD_BOOST VDD sg13_lv_pmos w=1.6u l=0.25u ng=1 $ 0.27 of the legs, 8.9 uA at code 1111
 
 * standing current in the mirror diode
 * About 0.15 uA keeps the mirror gate near threshold, so even code 0001's leg current moves the copy

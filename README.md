@@ -170,6 +170,7 @@ line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is lis
 | `make mismatch` | mismatch bench (counts 0, 8 and 16) at tt, ss and ff, offset bench at tt and slew bench at tt, 20 fixed seeds a code, summary in doc/mismatch_results.md; `JOBS=4` sets the cores that signoff sim takes (all by default) | built, run in full on 2026-12-22 (booster before the redesign); its slew part rerun on 2026-12-23 |
 | `make crossings` | settle and loop at both codes, idle, phases and the offset bench (8 seeds) at the six crossings, summary and rows missed in doc/crossings.md; fails when a row is missed; `JOBS` as above | built, run on 2026-12-23 |
 | `make layout` | Magic script for the drawn column_core, then DRC, LVS and extraction through signoff | built |
+| `make wiring` | the drawn core through `signoff extract`, then measure/wiring.py on build/extracted/column_core.spice: the wiring capacitance of each side node, the booster's mirror node, the amplifier's tail, INN, INP and OUT and the worst of the 108 inner stack nodes, with a pass or miss for each aim of the redraw (25 fF on each side node and on the mirror node, 5 fF on every inner stack node); stops when the netlist lacks a net or a stack node, not on a missed aim | built; on the present drawing it reads 89.5 and 80.5 fF on the side nodes, 103.2 fF on the mirror node and at most 0.41 fF on an inner node |
 | `make test` | pytest, every configuration through `signoff run` side by side, then signoff/pending | built |
 | `make stimulus` | regenerates the column and mismatch stimulus from measure/pattern.py | built |
 | `make model-fit CORNER=tt` | slew, loop and noise benches and 8 offset seeds on the extracted core at one corner (bench/model_fit.toml), then the model's fit into model/parameters_CORNER.json; also runs the model bench on the extracted core and prints its agreement; `JOBS` as above | built, run at tt on 2026-12-23; the tt file is committed |

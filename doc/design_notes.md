@@ -119,6 +119,29 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
   signoff/nougat_column.toml settle`, 2026-12-23), so the mirror
   went back and the offset aim stays open (5.3 mV).
 
+- **Offset over its row on the redrawn netlists.** After the redraw the offset bench read 6.15 mV
+  (extracted) and 6.22 mV (schematic) of mean + 3 sigma at tt with 40 seeds, both over the 6 mV
+  row, where CI had read 5.34 and 5.73 mV before (`signoff run signoff/column_core.toml` and
+  `signoff sim signoff/column_core.toml offset --schematic`, 2026-12-23). With mismatch off, both
+  netlists read 1.092 mV, so the drawing adds no systematic offset: the draws changed with the
+  device list, since the schematic now writes the drawn fingers, and the row had never had a margin
+  (sigma 1.5 to 1.7 mV over 1.1 mV of systematic offset). The systematic part follows FIRST minus
+  MIRROR (0.23 V with the 8u driver): with mismatch off it is 0.55 mV with a 16u driver and 0.79 mV
+  with the pair at l=2u. On the schematic (40 seeds at tt; slew and settle at ff):
+
+  | Mirror, driver | Offset, mean + 3 sigma | Boost ratio, ff | Overshoot, ff code 1111 |
+  |---|---|---|---|
+  | 3u x 2u, 8u (before) | 6.22 mV | 3.41 to 3.55 over the corners (extracted) | 0.68 LSB (extracted) |
+  | 2u x 3u, 8u | 5.13 mV | 2.62 | 1.64 LSB |
+  | 4.5u x 3u, 8u | 4.93 mV | 3.19 | 2.20 LSB, 76 ns |
+  | 2.5u x 2.5u, 8u | 5.59 mV | 3.20 | 1.29 LSB |
+  | 2.5u x 2.5u, 12u | 5.24 mV | 3.23 (3.49 tt, 3.42 ss) | 1.12 LSB, 61 ns |
+
+  The last is the design. On the extracted core it reads -3.66 to +4.36 mV at tt and at most
+  4.86 mV at ss and ff with code 1111 (`signoff run signoff/column_core.toml`, 2026-12-23). Its
+  overshoot at ff and code 1111 is 1.14 LSB there, over the 1 LSB stretch row, and that step
+  settles in 65 ns.
+
 ## Bias
 
 - **Reference cascode in triode at ff.** The IREF node sat at 0.17 V with an l=2u reference of W/L 2.
@@ -377,6 +400,31 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   its schematic. The column and mismatch benches keep the schematic core, and the drawn core's own
   configuration runs settle, loop, slew and offset on the extracted netlist.
 
+- **A general router on the booster's nodes.** The script that placed rows of unit fingers and
+  packed every net into channel tracks drew the core in 14,924 um2 (later 19,259 um2) and left the
+  most sensitive nets the longest: 89.5 and 80.5 fF on the booster's side nodes, 103.2 fF on its
+  mirror node, 47.1 fF on the amplifier's tail and 48.2 fF on INN (make wiring on that netlist,
+  kept as tests/cases/wiring_channel_layout.spice). layout/column_core.tcl is now a hand floorplan:
+  bias bottom left, booster bottom right, amplifier across the top, each group at chosen
+  coordinates with its routes written out. The same measure reads 20 to 23 fF on the side nodes,
+  19 fF on the mirror node, 11 fF on the tail, 21 fF on INN and at most 0.2 fF on an inner stack
+  node; the core is 5,556 um2.
+- **Full-scale error from INN to OUT.** The extracted core read -0.19 to -0.23 LSB of full-scale
+  error at every corner, against +0.04 on the schematic. The old netlist coupled INN to OUT by
+  14.2 fF, a capacitor beside the 0.74 pF of Cf that raises the closed-loop gain by about 1.9%
+  (0.26 LSB at full scale). The hand floorplan keeps OUT away from INN (0 fF between them) and
+  reads +0.03 to +0.05 LSB on the extracted core.
+- **Sink fingers too wide.** The first hand drawing put each sink in four 9.75 um fingers. On the
+  extracted core the booster never turned on: code 1111 settled in 94 ns like code 0000. The
+  extractor writes every finger as its own device, and the kit's model carries more current per
+  micron in a wider finger (at 0.5 V on the gate and 0.1 V on the drain, 39 um of l=2u carries
+  151 uA in sixteen fingers and 175 uA in four, a DC check at tt), so the sinks took more than their
+  share of the DCS tail and the dead zone swallowed the booster. On the schematic, where ng sets
+  the fingers, 4.88 um fingers (ng=8) cut the boost ratio at tt from 3.70 to 2.78 and slowed the
+  turn-on from 5.8 to 9.9 ns. The sinks are now sixteen 2.44 um fingers a side in four strips
+  (w=39.04u ng=16), near the old schematic's 2.6 um, and the tail is fifteen 4 um fingers, the bias's
+  VBP unit. Every device's ng in the schematic now follows the drawing.
+
 ## Benches and tools
 
 - **DC solution at ss and code 1111.** The whole column's operating point failed at ss with code 1111,
@@ -428,6 +476,12 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   bench with its step capped at 1 ns instead of 0.5 ns gave the same count error (0.04782 LSB) and
   power (176.92 uW) at tt and code 1111 in 16% less CPU time, so the column, mismatch and idle
   benches take the 1 ns cap; the settle and slew benches keep 0.5 ns.
+- **Column and mismatch benches at a tighter cost.** The column bench at reltol 1e-4 and a 1 ns step
+  cap took 330 s at tt and code 1111 and 737 s at ss and code 0000 (schematic, 2026-12-23). At
+  reltol 1e-3 and a 5 ns cap every count of the same runs landed within 0.005 LSB and the power
+  within 0.06 uW, in 72 and 228 s; a mismatch sample went from about 50 to 17 s. Both benches take
+  the looser setting; the settle, slew, loop and offset benches, which read the rows on edges and
+  millivolts, keep theirs.
 - **Crossings table.** It looked for runs one folder too high, asked the settle bench for the
   turn-on figure that moved to the slew bench, and make crossings stopped at the first missed row.
   Every crossing now runs, the table lists the rows missed, and the target fails after writing it.
