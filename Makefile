@@ -5,12 +5,14 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 PYTHON := .venv/bin/python
 VENV := .venv/installed
 CONFIG := signoff/nougat_column.toml
+# the whole column on the drawn and extracted core, for the outside-CI column targets
+EXTRACTED_CONFIG := bench/column_extracted.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE ?= 0000
 SEEDS ?= 20
 # cores that signoff sim takes in the long outside-CI runs
 JOBS ?= $(shell nproc)
-CORE_VIEW := $(shell grep -Eq '^layout *=' $(CONFIG) && echo "extracted layout" || echo schematic)
+CORE_VIEW := $(shell grep -Eq '^layout *=' $(EXTRACTED_CONFIG) && echo "extracted layout" || echo schematic)
 
 # make crossings: corner, then the supply and temperature set against it (none for the passives' corners)
 CROSSING_CONFIG := bench/crossings.toml
@@ -43,20 +45,20 @@ endif
 code_number = $$((2\#$(CODE)))
 
 sim-typ: stimulus layout-gds
-	signoff sim $(CONFIG) column --corner tt --at code=$(code_number) --out build/sim-typ
+	signoff sim $(EXTRACTED_CONFIG) column --corner tt --at code=$(code_number) --out build/sim-typ
 	cat build/sim-typ/spec/column/*/post.log
 
 corners: stimulus layout-gds
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) column --corner $$corner --at code=$(code_number) --out build/corners/$$corner; \
+	  signoff sim $(EXTRACTED_CONFIG) column --corner $$corner --at code=$(code_number) --out build/corners/$$corner; \
 	  echo "corner $$corner, code $(CODE)"; cat build/corners/$$corner/spec/column/*/post.log; \
 	done
 
 mismatch: stimulus layout-gds
 	rm -rf build/mismatch
-	signoff sim -j $(JOBS) $(CONFIG) mismatch --corner tt,ss,ff --samples $(SEEDS) --out build/mismatch/column
-	signoff sim -j $(JOBS) $(CONFIG) offset --corner tt --samples $(SEEDS) --out build/mismatch/offset
-	signoff sim -j $(JOBS) $(CONFIG) slew --corner tt --samples $(SEEDS) --out build/mismatch/slew
+	signoff sim -j $(JOBS) $(EXTRACTED_CONFIG) mismatch --corner tt,ss,ff --samples $(SEEDS) --out build/mismatch/column
+	signoff sim -j $(JOBS) $(EXTRACTED_CONFIG) offset --corner tt --samples $(SEEDS) --out build/mismatch/offset
+	signoff sim -j $(JOBS) $(EXTRACTED_CONFIG) slew --corner tt --samples $(SEEDS) --out build/mismatch/slew
 	$(PYTHON) -m measure.record build/mismatch "$(CORE_VIEW)" > doc/mismatch_results.md
 	cat doc/mismatch_results.md
 

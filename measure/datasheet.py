@@ -23,8 +23,9 @@ from measure.wave import read_real  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 CODES = (0, 15)
-CONFIGS = {"nougat_column": "schematic", "column_core": "layout"}  # the netlist each run's values.csv must name
-VIEWS = {"schematic": "schematic", "layout": "extracted layout"}
+# the netlists each run's values.csv may name: signoff names a whole-column row 'schematic', or
+# 'configured' where it draws mismatch samples, and the drawn core's rows 'layout'
+CONFIGS = {"nougat_column": ("schematic", "configured"), "column_core": ("layout",)}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 SLEW_CODES = 16
@@ -109,14 +110,15 @@ def corner_of(where):
     return where.split(" ")[0].rstrip(",")
 
 
-def read_values_csv(path, netlist, model_rows=()):
-    """{row: [(where, value, unit)]} of a run's values.csv, every line on the given netlist (or, for the
-    model bench's rows, 'model')."""
+def read_values_csv(path, netlists, model_rows=()):
+    """{row: [(where, value, unit)]} of a run's values.csv, every line on one of the given netlists (or,
+    for the model bench's rows, 'model')."""
     rows, path = read_csv(path, VALUES_HEADER)
     found = {}
     for line, row in enumerate(rows, 2):
-        if row["netlist"] != netlist and not (row["row"] in model_rows and row["netlist"] == "model"):
-            fail(f"{path} line {line}: netlist '{row['netlist']}', where this run must say '{netlist}'")
+        if row["netlist"] not in netlists and not (row["row"] in model_rows and row["netlist"] == "model"):
+            fail(f"{path} line {line}: netlist '{row['netlist']}', where this run must say "
+                 f"{' or '.join(repr(netlist) for netlist in netlists)}")
         if not row["row"] or corner_of(row["where"]) not in CORNERS:
             fail(f"{path} line {line}: no row name or no corner tt, ss or ff in '{row['where']}'")
         found.setdefault(row["row"], []).append((row["where"], to_float(row["value"], f"{path} line {line}"),
@@ -144,8 +146,19 @@ def read_table(path):
     return rows
 
 
+def view_of(config):
+    """What a configuration simulates: the drawn core alone, the whole column on the drawn core, or the
+    schematic."""
+    if config.get("library", {}).get("layout"):
+        return "extracted layout"
+    if any(cell.get("layout") for cell in config.get("cell", [])):
+        return "extracted core in the schematic column"
+    return "schematic"
+
+
 def load_config(root, name):
-    """[(spec, group)] of signoff/NAME.toml, the included limits first (group 'specification')."""
+    """[(spec, group)] of signoff/NAME.toml, the included limits first (group 'specification'), its corners
+    and its view."""
     path = Path(root) / "signoff" / f"{name}.toml"
     if not path.is_file():
         fail(f"no {path}")
@@ -156,7 +169,7 @@ def load_config(root, name):
         specs += [(spec, "specification") for spec in included.get("spec", [])]
     specs += [(spec, "project") for spec in config.get("spec", [])]
     corners = included.get("corner", []) if "include" in config else config.get("corner", [])
-    return specs, corners
+    return specs, corners, view_of(config)
 
 
 def limit_text(spec):
@@ -177,8 +190,7 @@ class Run:
         self.time = file_time(self.folder / "report.json")
         self.digest = hashlib.sha256((self.folder / "report.json").read_bytes()).hexdigest()[:12]
         self.netlist = CONFIGS[name]
-        self.view = VIEWS[self.netlist]
-        specs, self.corners = load_config(root, name)
+        specs, self.corners, self.view = load_config(root, name)
         self.specs = {spec["name"]: (spec, group) for spec, group in specs}
         self.model_rows = [row for row, (spec, _) in self.specs.items() if spec["figure"].startswith("model.")]
         self.values = read_values_csv(self.folder / "spec" / "values.csv", self.netlist, self.model_rows)
@@ -259,7 +271,8 @@ def row_cells(run, name):
 
 
 def spec_tables(schematic, extracted):
-    """Markdown of the specification and project rows, schematic and extracted side by side."""
+    """Markdown of the specification and project rows, the whole column's run and the drawn core's side by
+    side."""
     names = {"specification": [], "project": []}
     for run in (schematic, extracted):
         for name, (_, group) in run.specs.items():
@@ -267,10 +280,10 @@ def spec_tables(schematic, extracted):
                 names[group].append(name)
     lines = []
     for group, title in (("specification", "Specification rows"), ("project", "Project rows")):
-        lines += [f"### {title}", "", f"The schematic columns come from the {schematic.label()}. The extracted "
-                  f"columns come from the {extracted.label()}.", "",
-                  "| Row | Limit | Unit | Schematic min | typ (tt) | max | Status | Extracted min | typ (tt) | max "
-                  "| Status |", "|---" * 11 + "|"]
+        lines += [f"### {title}", "", f"The whole-column columns come from the {schematic.label()}. The "
+                  f"drawn-core columns come from the {extracted.label()}.", "",
+                  "| Row | Limit | Unit | Whole column min | typ (tt) | max | Status | Drawn core min | typ (tt) "
+                  "| max | Status |", "|---" * 11 + "|"]
         for name in names[group]:
             spec = (schematic.specs.get(name) or extracted.specs[name])[0]
             about = spec["about"] + (" (stretch)" if spec.get("stretch") and "stretch" not in spec["about"] else "")

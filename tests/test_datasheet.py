@@ -118,6 +118,29 @@ def test_absent_rows_are_not_run(runs):
     assert datasheet.row_cells(extracted, "count_error")[-1] == "not run (no such row in column_core)"
 
 
+@pytest.mark.parametrize("config, view", [
+    ({"library": {"layout": "core.gds"}, "cell": [{"name": "core", "layout": "core.gds"}]}, "extracted layout"),
+    ({"library": {}, "cell": [{"name": "amplifier"}, {"name": "core", "layout": "core.gds"}]},
+     "extracted core in the schematic column"),
+    ({"library": {}, "cell": [{"name": "core", "schematic": "core.spice"}]}, "schematic"),
+    ({}, "schematic"),
+])
+def test_view_follows_the_layout_keys(config, view):
+    assert datasheet.view_of(config) == view
+
+
+def test_whole_column_run_takes_sampled_rows(tmp_path):
+    root = signoff_tree(tmp_path / "signoff")
+    values = root / "nougat_column" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("tt code=0,0.0457491,LSB,schematic",
+                                                 "tt code=0,0.0457491,LSB,configured"))
+    run = datasheet.Run(root, ROOT, "nougat_column")
+    assert ("tt code=0", 0.0457491, "LSB") in run.values["count_error"]
+    values.write_text(values.read_text().replace(",configured", ",layout"))
+    with pytest.raises(MeasureError, match="must say 'schematic' or 'configured'"):
+        datasheet.Run(root, ROOT, "nougat_column")
+
+
 def test_extracted_run_on_the_schematic_fails(tmp_path):
     root = signoff_tree(tmp_path / "signoff")
     values = root / "column_core" / "spec" / "values.csv"

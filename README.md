@@ -49,103 +49,99 @@ current's copy, 30 to 50 nA (1 to 2% of the static tail), in both codes.
 
 ## Results
 
-The schematic figures come from transistor-level ngspice runs with every block as its schematic,
-made by `signoff run signoff/nougat_column.toml` in a clean clone of commit cbd7b7c through
-`.ci/run` (2026-12-23). The extracted figures come from `signoff run signoff/column_core.toml` in
-the same run, which simulates the drawn and extracted column_core inside the schematic column.
+Every figure below comes from transistor-level ngspice runs in which column_core is the drawn core,
+extracted by Magic with its wiring capacitance (379 devices, 939 capacitors), inside the schematic
+column. They were made by `signoff run signoff/nougat_column.toml` and `signoff run
+signoff/column_core.toml` in a clean clone of commit 000d899 through `.ci/run` (2026-12-23).
 Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32 V, 85 C, fast passives),
 both codes where the row asks. The CI corners carry no mismatch; the offset and booster-idle rows
 draw 40 fixed mismatch seeds and the count_error_mismatch row 8 seeds a code at every corner.
 
-| Row | Limit | Schematic, worst | Extracted core, worst |
-|---|---|---|---|
-| Written MAC pattern decoded wrong, typical and every corner | 0 | 0 periods, 0 latches | |
-| Worst count error, counts 0 to 16 | 0.5 LSB | 0.081 LSB (ff, code 0000) | |
-| Input offset, mean +/- 3 sigma, 40 seeds, tt | +/-6 mV | -3.18 to +5.34 mV | -3.91 to +5.73 mV |
-| Full-scale settling to 0.25 LSB, code 0000 | 400 ns | 99.6 ns (ss) | 101.3 ns (ss) |
-| Full-scale settling to 0.25 LSB, code 1111 | 150 ns (100 stretch) | 66.4 ns (ss) | 73.8 ns (ff) |
-| Settled supply current, code 1111 over 0000 | 1.10 | 1.00003 (ff) | |
-| Phase margin, booster idle, reset and transfer | 55 deg | 79.9 deg (ff) | 74.7 deg (ff) |
-| Average power, code 1111 at 2.5 MS/s, tt | 300 uW | 177 uW | |
-| Slew steps over the 16 codes (stretch) | 30% | 28 to 57%, missed at tt and ff | 70 to 90%, missed |
-| Model against transistors, full-scale settling at code 1111 | 10% | 8.2% (tt) | |
+| Row | Limit | Worst |
+|---|---|---|
+| Written MAC pattern decoded wrong, typical and every corner | 0 | 0 periods, 0 latches |
+| Worst count error, counts 0 to 16 | 0.5 LSB | 0.044 LSB (ff, code 1111) |
+| Input offset, mean +/- 3 sigma, 40 seeds, tt | +/-6 mV | -3.66 to +4.36 mV |
+| Full-scale settling to 0.25 LSB, code 0000 | 400 ns | 101.9 ns (ss) |
+| Full-scale settling to 0.25 LSB, code 1111 | 150 ns (100 stretch) | 65.6 ns (ss) |
+| Settled supply current, code 1111 over 0000 | 1.10 | 1.00003 (ff) |
+| Phase margin, booster idle, reset and transfer | 55 deg | 78.4 deg (ff) |
+| Average power, code 1111 at 2.5 MS/s, tt | 300 uW | 175.6 uW |
+| Slew steps over the 16 codes (stretch) | 30% | 33.9 to 63.6%, missed at every corner |
+| Model against transistors, full-scale settling at code 1111 | 10% | 8.7% (ss) |
 
-Project rows, from the same run (schematic unless marked):
+Project rows, from the same run:
 
 | Row | Limit | Worst |
 |---|---|---|
-| Settled booster current over Is, 40 seeds, ff | 5% | 2.32% |
-| Full-scale output error, count 16, every corner and code | 0.5 LSB | 0.052 LSB; -0.227 LSB extracted |
-| Count error with mismatch, 8 seeds a code at tt, ss and ff | 0.5 LSB | 0.17 LSB |
-| Settling at ss and 85 C, code 0000 and 1111 | 400 / 150 ns | 110.7 / 74.2 ns |
-| Settling at ss, 1.32 V, -20 C, code 1111 | 150 ns | 64.9 ns |
-| Slew steps, every step positive and under twice the linear step | 100% | 57% (ff); 90% extracted |
-| Slew at code 1111 over code 0000, worse direction | at least 2.9 | 3.55 (ss); 2.72 extracted (ss), missed |
-| Booster turn-on, worse of codes 0111 and 1111 | 10 ns | 5.9 ns (ss); 19.4 ns extracted (ss), missed |
+| Settled booster current over Is, 40 seeds, ff | 5% | 2.08% |
+| Full-scale output error, count 16, every corner and code | 0.5 LSB | 0.033 LSB (ff) |
+| Count error with mismatch, 8 seeds a code at tt, ss and ff | 0.5 LSB | 0.093 LSB (ss) |
+| Settling at ss and 85 C, code 0000 and 1111 | 400 / 150 ns | 112.3 / 69.7 ns |
+| Settling at ss, 1.32 V, -20 C, code 1111 | 150 ns | 62.5 ns |
+| Slew steps, every step positive and under twice the linear step | 100% | 63.6% (ff) |
+| Slew at code 1111 over code 0000, worse direction | at least 2.9 | 3.17 (ff) |
+| Booster turn-on, worse of codes 0111 and 1111 | 10 ns | 9.05 ns (ss) |
+| Offset at ss and ff with every leg switch closed (code 1111), 40 seeds | +/-6 mV | -3.79 to +4.86 mV |
+| Slew-recovery overshoot at code 1111 (stretch, printed) | 1 LSB | 1.14 LSB (ff), missed |
 | Phase gaps PHI1E to PHI1 and PHI1 to PHI2 | at least 1 ns | 1.32 and 1.30 ns (ff) |
 | S2 open after the CLK fall (activations fall at 5 ns) | 4 ns | 3.25 ns (ss) |
 | Latch writes and AND read-backs at sf and fs, 1.08 and 1.32 V, -20 and 85 C | 0 | 0 |
-| The model's slew at code 1111 over code 0000, worse direction | at least 2.9 | 3.41 (ss) |
+| The model's slew at code 1111 over code 0000, worse direction | at least 2.9 | 3.17 (ff) |
 
-The slew code now buys what it is for. Full-scale settling at both codes, from the same run:
+The slew code buys what it is for. Full-scale settling at both codes, from the same run:
 
-| Corner | Code 0000 | Code 1111 | Code 1111 sooner by | Overshoot at 1111 | Extracted 0000 / 1111 |
-|---|---|---|---|---|---|
-| tt | 95.8 ns | 49.6 ns | 48% | 0.00 LSB | 95.8 / 47.3 ns |
-| ss | 99.6 ns | 66.4 ns | 33% | 0.00 LSB | 101.3 / 58.9 ns |
-| ff | 90.9 ns | 53.0 ns | 42% | 0.62 LSB | 89.4 / 73.8 ns (1.11 LSB) |
-| ss, 85 C | 110.7 ns | 74.2 ns | 33% | 0.00 LSB | |
+| Corner | Code 0000 | Code 1111 | Code 1111 sooner by | Overshoot at 1111 |
+|---|---|---|---|---|
+| tt | 97.5 ns | 33.3 ns | 66% | 0.20 LSB |
+| ss | 101.9 ns | 65.6 ns | 36% | 0.00 LSB |
+| ff | 92.4 ns | 65.3 ns | 29% | 1.14 LSB |
+| ss, 85 C | 112.3 ns | 69.7 ns | 38% | |
 
-The booster lifts the rising slew from 8.4 V/us at code 0000 to 31.2 V/us at code 1111 at tt on
-the schematic (7.4 to 26.2 at ss, 9.6 to 34.3 at ff), and the falling slew from 8.4 to 34.9 V/us
-(7.4 to 28.3 and 9.3 to 38.8). Every step between neighbouring codes is positive in both
-directions at every corner. The rising curve is concave at the top codes, where code 1111 runs near
-85% of the output stage's ceiling (66 uA over about 1.8 pF, a hand estimate), so the stretch row
-on the steps is met at ss (28%) and missed at tt and ff (46 and 57%). The added current reaches half
-its peak 4.9 to 5.9 ns after the cells' step at codes 0111 and 1111, and 6.1 to 6.4 ns at code 0001.
-`make slew-wired` (2026-12-23) puts 25 fF of wiring on each side node and on the mirror node and
-5 fF on every inner stack node, the loads a compact layout can hold, and keeps every booster row
-(ratio 3.34 to 3.52, steps at most 54%, turn-on 7.7 to 9.1 ns). The present drawing puts 81 to
-103 fF on those three nodes, so on the extracted core the booster turns on after 17.5 to 19.4 ns,
-the ratio falls to 2.72 to 2.93 and code 1111 overshoots by 1.11 LSB at ff. Those two rows are in
-`signoff/pending` with everything else still open; the core is to be redrawn as a compact floorplan.
-The extracted core also reads a full-scale error of -0.19 to -0.23 LSB at every corner against
-+0.04 to +0.05 on the schematic, which the redraw is to find (its offset bench reads a mean near
-+0.9 mV, too small for it).
+The booster lifts the rising slew from 8.2 V/us at code 0000 to 27.7 V/us at code 1111 at tt (7.2
+to 23.4 at ss, 9.4 to 29.8 at ff), and the falling slew from 8.2 to 36.7 V/us (7.3 to 30.5 and
+9.1 to 39.1). Every step between neighbouring codes is positive in both directions at every corner.
+The rising curve is concave at the top codes, where code 1111 runs near the output stage's ceiling
+(66 uA over about 1.8 pF, a hand estimate), so the 30% stretch row on the steps is missed at every
+corner (33.9 to 63.6%). The added current reaches half its peak 8.6 to 9.0 ns after the cells' step
+at the worse of codes 0111 and 1111. At ff, code 1111's step overshoots by 1.14 LSB and still
+settles in 65 ns; the first-stage mirror that gives the offset its margin is the cause
+(doc/design_notes.md, Amplifier).
 
 The real-number model (model/nougat_column.sv, in Icarus) moves the output through a dead time, a
 slew at the unboosted rate until the booster is on, a slew at the code's rate that runs past the
 linear handover by a recovery time, and the two-pole closed loop of the phase's crossover and phase
 margin (one pole where the margin passes 90 degrees). Its figures are fitted from the slew, loop
 and offset benches of one corner (model/fit.py). The model bench of the CI run above fits it at each
-corner on the schematic column and compares its full-scale settling at code 1111 with the
-transistors': 45.6 against 49.6 ns at tt, 62.1 against 66.4 at ss and 54.1 against 53.0 at ff
-(8.2, 6.5 and 2.2%). Its own boost ratio is 3.41 to 3.70. On the extracted core, `make model-fit`
-(2026-12-23, tt) gives 37.6 against 47.3 ns (20.5%): the drawn booster turns on 18 ns late and the
-model's fitted rates do not follow that; this is in `signoff/pending`. model/parameters_tt.json is
-that fit. `make model-run` with it (doc/model_run.md, 2026-12-23) settles every count within 95 ns
-at code 0000 and within 48 ns at code 1111, with a settled error of -0.25 LSB at every code, the
-extracted core's full-scale error; its 100,000-period random-MAC records at 0000 and 1111 give
--0.018 LSB mean, 0.037 LSB sigma and 0.19 LSB worst at both codes. The datasheet (doc/datasheet.md,
-`make datasheet`) holds the tables and plots of the CI run above and of that model run.
+corner on the extracted core and compares its full-scale settling at code 1111 with the
+transistors': 32.5 against 33.3 ns at tt, 59.9 against 65.6 at ss and 65.3 against 65.3 at ff
+(2.3, 8.7 and 0.0%). Its own boost ratio is 3.17 to 3.37.
+MODEL_RUN_PARAGRAPH
 
-`make mismatch` was not rerun in full on the redesigned booster (doc/mismatch_results.md holds the
-booster before it). Its slew run (the slew bench at tt with 20 fixed seeds, 2026-12-23, schematic)
-gives a boost ratio of 3.48 to 3.95 and reverses a rising step in 1 of the 20 seeds (106.9% of the
-linear step) against 13 before the redesign. `make crossings` (2026-12-23, schematic core;
-doc/crossings.md) settles code 1111 within 75 ns and code 0000 within 114 ns, keeps a phase margin
-of at least 79 degrees and the PHI1E-to-PHI1 and PHI1-to-PHI2 gaps at least 1.08 ns at all six
-crossings, but the offset's mean +/- 3 sigma of 8 seeds reaches 6.35 to 7.79 mV there, as before.
-Its table also lists code 0000's settling against the 100 ns stretch row of code 1111, because the
-target sweeps both codes through that row; those lines are not misses.
+MISMATCH_CROSSINGS_PARAGRAPH
 
 The layout (doc/column_core_layout.png, drawn by `make layout` and pictured by layout/picture.py)
-is 19,259 um2. It holds a common-centroid input pair with dummies, both booster leg banks
-interdigitated from four-device unit stacks (one diffusion strip a unit) with dummies at the ends,
-matched mirror pairs side by side, Cc and Rz, and substrate and well taps. DRC is clean in the kit's
-KLayout deck and LVS matches 196 devices and 12 ports. The script still packs its wiring into
-channels, so the booster's side nodes and mirror node carry 81 to 103 fF of wiring where the
-booster needs about 25 fF; the core is to be redrawn as a compact floorplan.
+is 5,556 um2, a hand floorplan in one script: the bias bottom left, the booster bottom right and
+the amplifier across the top, each group at coordinates chosen for it and each route written out.
+The booster holds its four rows of leg and residual-diode units (each unit one diffusion strip of
+four devices) with dummy columns at the ends, the DCS pair and its cascodes as dummy-ended ABBA
+strips, its sinks as four strips of eight 2.44 um fingers in common centroid, and its mirror and
+copy beside the array. The amplifier holds a common-centroid input pair with dummies, the
+first-stage mirror and its cascodes ABBA with dummies, and Cc and Rz beside FIRST and OUT. DRC is
+clean in the kit's KLayout deck and LVS matches. The wiring of the sensitive nets, read by
+`make wiring` from the extracted netlist against the general router's drawing that it replaced:
+
+| Net | Aim | Hand floorplan | General router |
+|---|---|---|---|
+| Booster side node sidep | 25 fF | 23.1 fF | 89.5 fF |
+| Booster side node siden | 25 fF | 20.2 fF | 80.5 fF |
+| Booster mirror node | 25 fF | 18.9 fF | 103.2 fF |
+| Amplifier tail | | 11.3 fF | 47.1 fF |
+| INN | | 20.8 fF | 48.2 fF |
+| INP | | 22.1 fF | 52.4 fF |
+| OUT | | 20.7 fF | 126.4 fF |
+| Worst of 108 inner stack nodes | 5 fF | 0.20 fF | 0.41 fF |
+| Area | 6,000 um2 | 5,556 um2 | 19,259 um2 |
 
 ## Getting started
 
@@ -170,7 +166,7 @@ line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is lis
 | `make mismatch` | mismatch bench (counts 0, 8 and 16) at tt, ss and ff, offset bench at tt and slew bench at tt, 20 fixed seeds a code, summary in doc/mismatch_results.md; `JOBS=4` sets the cores that signoff sim takes (all by default) | built, run in full on 2026-12-22 (booster before the redesign); its slew part rerun on 2026-12-23 |
 | `make crossings` | settle and loop at both codes, idle, phases and the offset bench (8 seeds) at the six crossings, summary and rows missed in doc/crossings.md; fails when a row is missed; `JOBS` as above | built, run on 2026-12-23 |
 | `make layout` | Magic script for the drawn column_core, then DRC, LVS and extraction through signoff | built |
-| `make wiring` | the drawn core through `signoff extract`, then measure/wiring.py on build/extracted/column_core.spice: the wiring capacitance of each side node, the booster's mirror node, the amplifier's tail, INN, INP and OUT and the worst of the 108 inner stack nodes, with a pass or miss for each aim of the redraw (25 fF on each side node and on the mirror node, 5 fF on every inner stack node); stops when the netlist lacks a net or a stack node, not on a missed aim | built; on the present drawing it reads 89.5 and 80.5 fF on the side nodes, 103.2 fF on the mirror node and at most 0.41 fF on an inner node |
+| `make wiring` | the drawn core through `signoff extract`, then measure/wiring.py on build/extracted/column_core.spice: the wiring capacitance of each side node, the booster's mirror node, the amplifier's tail, INN, INP and OUT and the worst of the 108 inner stack nodes, with a pass or miss for each aim of the redraw (25 fF on each side node and on the mirror node, 5 fF on every inner stack node); stops when the netlist lacks a net or a stack node, not on a missed aim | built; on the hand floorplan it reads 23.1 and 20.2 fF on the side nodes, 18.9 fF on the mirror node and at most 0.20 fF on an inner node (table above) |
 | `make test` | pytest, every configuration through `signoff run` side by side, then signoff/pending | built |
 | `make stimulus` | regenerates the column and mismatch stimulus from measure/pattern.py | built |
 | `make model-fit CORNER=tt` | slew, loop and noise benches and 8 offset seeds on the extracted core at one corner (bench/model_fit.toml), then the model's fit into model/parameters_CORNER.json; also runs the model bench on the extracted core and prints its agreement; `JOBS` as above | built, run at tt on 2026-12-23; the tt file is committed |

@@ -425,6 +425,12 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   (w=39.04u ng=16), near the old schematic's 2.6 um, and the tail is fifteen 4 um fingers, the bias's
   VBP unit. Every device's ng in the schematic now follows the drawing.
 
+- **Extracted core back in the whole column.** The hand floorplan extracts 379 devices and 939
+  capacitors against 454 and 743 before. The
+  column bench at tt and code 1111 took 107 s on it against 73 s on the schematic core (`signoff
+  sim signoff/nougat_column.toml column --corner tt --at code=15 -j 1`, the two side by side,
+  2026-12-23), so signoff/nougat_column.toml now runs every bench on the extracted core.
+
 ## Benches and tools
 
 - **DC solution at ss and code 1111.** The whole column's operating point failed at ss with code 1111,
