@@ -6,9 +6,7 @@ nougat-column mismatch sample of the whole column: counts 0, 8 and 16 after a wr
 
 .param vdd=1.2 code=0
 .param per={code == 15 ? 400n : 1000n}
-* At reltol 1e-3 and a 5 ns step cap every count lands within 0.005 LSB of a run at 1e-4 and
-* 1 ns, in a third of the time.
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
 
 .include supplies.inc
 .include codes.inc
@@ -27,5 +25,5 @@ xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + d x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 + clk code0 code1 code2 code3 iref vref out vdd_pin vss_pin nougat_column
 
-.tran 0.2n {4*per} 0 5n
+.tran 0.2n {4*per} 0 1n
 .end

@@ -341,9 +341,9 @@ Review of the hand floorplan
 
 The drawn core was reviewed from its extracted netlist (node capacitances read by ``make wiring``)
 and the extracted core's settle, slew and offset runs. Figures named "extracted" come from
-``signoff run signoff/column_core.toml`` and ``signoff run signoff/nougat_column.toml`` on the
-design of this section, which run the drawn and extracted core inside the schematic column
-(2026-12-23); "schematic" figures come from ``signoff sim ... --schematic`` runs of the same day,
+``signoff run signoff/column_core.toml`` and ``signoff run signoff/nougat_column.toml`` in the CI
+run of commit 000d899 (2026-12-23), which both ran the drawn and extracted core inside the schematic
+column; "schematic" figures come from ``signoff sim ... --schematic`` runs of the same day,
 named in doc/design_notes.md.
 
 .. list-table::
@@ -401,7 +401,10 @@ named in doc/design_notes.md.
      - The whole column's rows ran the schematic core, because the old extracted core ran about four
        times slower than its schematic.
      - moderate
-     - The hand floorplan extracts 379 devices and 939 capacitors (454 and 743 before) and runs
-       near the schematic's time, so signoff/nougat_column.toml runs the extracted core in every
-       bench.
-     - every row of signoff/nougat_column.toml; CI time in doc/ci_time.md.
+     - The hand floorplan extracts 379 devices and 939 capacitors (454 and 743 before); the column
+       bench at tt and code 1111 takes 107 s on it against 73 s on the schematic. With the extracted
+       core in every bench of the whole column, CI on a clean clone of commit 000d899 met every row
+       and caught every planted fault, but took 169 CPU-minutes against 150, so CI keeps the
+       schematic core in the whole column and the outside-CI column targets run the extracted core
+       (bench/column_extracted.toml). Listed in signoff/pending (column_extracted).
+     - the CI run of commit 000d899 (doc/ci_time.md); rows of signoff/column_core.toml in CI.

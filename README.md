@@ -52,7 +52,11 @@ current's copy, 30 to 50 nA (1 to 2% of the static tail), in both codes.
 Every figure below comes from transistor-level ngspice runs in which column_core is the drawn core,
 extracted by Magic with its wiring capacitance (379 devices, 939 capacitors), inside the schematic
 column. They were made by `signoff run signoff/nougat_column.toml` and `signoff run
-signoff/column_core.toml` in a clean clone of commit 000d899 through `.ci/run` (2026-12-23).
+signoff/column_core.toml` in a clean clone of commit 000d899 through `.ci/run` (2026-12-23), where
+signoff/nougat_column.toml gave column_core its layout, so that every bench of the whole column ran
+the extracted core; both runs ended SIGNOFF PASS. That CI took 169 CPU-minutes, over the budget of
+150, so CI now runs the whole column on the schematic core and the core's own rows on the extracted
+core (doc/ci_time.md); the circuit and the drawing are the same in both commits.
 Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives) and ff (1.32 V, 85 C, fast passives),
 both codes where the row asks. The CI corners carry no mismatch; the offset and booster-idle rows
 draw 40 fixed mismatch seeds and the count_error_mismatch row 8 seeds a code at every corner.
@@ -118,7 +122,12 @@ transistors': 32.5 against 33.3 ns at tt, 59.9 against 65.6 at ss and 65.3 again
 (2.3, 8.7 and 0.0%). Its own boost ratio is 3.17 to 3.37.
 MODEL_RUN_PARAGRAPH
 
-MISMATCH_CROSSINGS_PARAGRAPH
+`make mismatch` and `make crossings` were not rerun on this design. doc/mismatch_results.md holds
+the booster before its redesign and doc/crossings.md the schematic core with the 3u x 2u mirror and
+8u driver (2026-12-23); both targets now run the extracted core through bench/column_extracted.toml.
+Their open findings, the offset at the six crossings (6.35 to 7.79 mV of mean +/- 3 sigma with 8
+seeds) and one rising slew step over twice the linear step in 20 seeds, stay in `signoff/pending`
+with the runs that made them.
 
 The layout (doc/column_core_layout.png, drawn by `make layout` and pictured by layout/picture.py)
 is 5,556 um2, a hand floorplan in one script: the bias bottom left, the booster bottom right and
@@ -161,10 +170,10 @@ line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is lis
 
 | Target | What it does | State |
 |---|---|---|
-| `make sim-typ CODE=0000` | column bench at tt: the written MAC pattern, with count, output and error in LSB for every period | built |
+| `make sim-typ CODE=0000` | column bench at tt on the extracted core (bench/column_extracted.toml): the written MAC pattern, with count, output and error in LSB for every period | built |
 | `make corners CODE=1111` | the same at tt, ss and ff | built |
-| `make mismatch` | mismatch bench (counts 0, 8 and 16) at tt, ss and ff, offset bench at tt and slew bench at tt, 20 fixed seeds a code, summary in doc/mismatch_results.md; `JOBS=4` sets the cores that signoff sim takes (all by default) | built, run in full on 2026-12-22 (booster before the redesign); its slew part rerun on 2026-12-23 |
-| `make crossings` | settle and loop at both codes, idle, phases and the offset bench (8 seeds) at the six crossings, summary and rows missed in doc/crossings.md; fails when a row is missed; `JOBS` as above | built, run on 2026-12-23 |
+| `make mismatch` | on the extracted core: mismatch bench (counts 0, 8 and 16) at tt, ss and ff, offset bench at tt and slew bench at tt, 20 fixed seeds a code, summary in doc/mismatch_results.md; `JOBS=4` sets the cores that signoff sim takes (all by default) | built, run in full on 2026-12-22 (booster before the redesign, schematic core); its slew part rerun on 2026-12-23 (schematic core, 3u x 2u mirror); not run on the present design |
+| `make crossings` | on the extracted core: settle and loop at both codes, idle, phases and the offset bench (8 seeds) at the six crossings, summary and rows missed in doc/crossings.md; fails when a row is missed; `JOBS` as above | built, run on 2026-12-23 on the schematic core with the 3u x 2u mirror; not run on the present design |
 | `make layout` | Magic script for the drawn column_core, then DRC, LVS and extraction through signoff | built |
 | `make wiring` | the drawn core through `signoff extract`, then measure/wiring.py on build/extracted/column_core.spice: the wiring capacitance of each side node, the booster's mirror node, the amplifier's tail, INN, INP and OUT and the worst of the 108 inner stack nodes, with a pass or miss for each aim of the redraw (25 fF on each side node and on the mirror node, 5 fF on every inner stack node); stops when the netlist lacks a net or a stack node, not on a missed aim | built; on the hand floorplan it reads 23.1 and 20.2 fF on the side nodes, 18.9 fF on the mirror node and at most 0.20 fF on an inner node (table above) |
 | `make test` | pytest, every configuration through `signoff run` side by side, then signoff/pending | built |
@@ -184,7 +193,7 @@ logic (the code is a static pin bus), so there is no RTL and no OpenROAD flow.
 |---|---|
 | spice/ | one subcircuit per block: compute_cell, phase_generator, feedback_network, bias, amplifier, booster, column_core, nougat_column |
 | layout/ | column_core.tcl, the one Magic script that draws the core, and picture.py, which draws the layout's picture |
-| bench/ | plain ngspice decks (column, settle, idle, loop, offset, slew, phases, mismatch, noise, slew_column), their shared sources, and the configurations of the outside-CI targets (crossings.toml, model_fit.toml, slew_wired.toml, slew_column.toml) |
+| bench/ | plain ngspice decks (column, settle, idle, loop, offset, slew, phases, mismatch, noise, slew_column), their shared sources, and the configurations of the outside-CI targets (column_extracted.toml, crossings.toml, model_fit.toml, slew_wired.toml, slew_column.toml) |
 | measure/ | the Python measurements that turn what a deck prints into figures, the latch crossing bench, the summaries of make mismatch and make crossings, and the datasheet's generator |
 | model/ | the real-number model (nougat_column.sv) and its testbench, the fit (fit.py, equations.py), the Icarus runner of make model-run (run.py), the model bench (bench.py) and the fitted parameters at tt |
 | signoff/ | the sign-off configurations (nougat_column of kind models, column_core of kind analog), the locked limits and the pending list |

@@ -16,13 +16,29 @@ run once with `signoff sim` on the schematic, from a copy of bench/column.sp tha
 The column bench at code 0000 simulates 18 us, about 2.5 times as long. Each bench's `minutes` in
 the configurations is at least twice its longest run at the slow corner.
 
-The extracted core is about four times slower than its schematic in the same bench (the slew bench
+The extracted core of the general router's drawing was about four times slower than its schematic in the same bench (the slew bench
 at tt took over 9 minutes against about 2.2), because the layout extracts every finger as its own
 device and adds about 1,000 wiring capacitors. That is why the column and mismatch benches, the
 longest, keep the schematic core, and only the settle, loop, slew and offset benches run the
 extracted one (signoff/column_core.toml).
 
 ## Whole CI
+
+CI_B_PARAGRAPH
+
+`bash .ci/run` on a clean clone of commit 000d899, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 28.7 min, of
+which `make test` took 1,704 s, with 10,112 s of user time and 48 s of system time, 169 CPU-minutes
+in all. That commit gave column_core its layout in signoff/nougat_column.toml, so every bench of the
+whole column ran the extracted core, and both configurations ended SIGNOFF PASS. The 169
+CPU-minutes are over the 150 of the budget, so the whole column went back to the schematic core in
+CI (commit 8d9380d, the same circuit and drawing). In a pair of single-core runs side by side, the
+column bench at tt and code 1111 took 107 s on the extracted core and 73 s on the schematic
+(2026-12-23). The column and mismatch benches took reltol 1e-3 and a 5 ns step cap the same day,
+which cut a column run at tt and code 1111 from 330 to 72 s on the schematic (doc/design_notes.md,
+Benches and tools).
+
+The earlier runs below are kept for comparison.
 
 `bash .ci/run` on a clean clone of commit 06b9f50, with an empty HOME and CI=true, on this machine's
 8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 29.6 min, of

@@ -429,7 +429,10 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   capacitors against 454 and 743 before. The
   column bench at tt and code 1111 took 107 s on it against 73 s on the schematic core (`signoff
   sim signoff/nougat_column.toml column --corner tt --at code=15 -j 1`, the two side by side,
-  2026-12-23), so signoff/nougat_column.toml now runs every bench on the extracted core.
+  2026-12-23). With the extracted core in every bench of signoff/nougat_column.toml, CI on a clean
+  clone of commit 000d899 met every row and caught every fault but took 169 CPU-minutes against the
+  150 of the budget, so CI keeps the schematic core in the whole column, and bench/column_extracted.toml
+  gives the outside-CI column targets the extracted core.
 
 ## Benches and tools
 
@@ -485,9 +488,11 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
 - **Column and mismatch benches at a tighter cost.** The column bench at reltol 1e-4 and a 1 ns step
   cap took 330 s at tt and code 1111 and 737 s at ss and code 0000 (schematic, 2026-12-23). At
   reltol 1e-3 and a 5 ns cap every count of the same runs landed within 0.005 LSB and the power
-  within 0.06 uW, in 72 and 228 s; a mismatch sample went from about 50 to 17 s. Both benches take
-  the looser setting; the settle, slew, loop and offset benches, which read the rows on edges and
-  millivolts, keep theirs.
+  within 0.06 uW, in 72 and 228 s; a mismatch sample went from about 50 to 17 s. The column bench
+  takes the looser setting. The mismatch bench took it too, but in the CI run of commit 8d9380d 4 of
+  its 48 schematic samples stopped with "Timestep too small" on the series supply node at 1e-3, so
+  it is back at 1e-4 and 1 ns. The settle, slew, loop and offset benches, which read the rows on
+  edges and millivolts, keep theirs.
 - **Crossings table.** It looked for runs one folder too high, asked the settle bench for the
   turn-on figure that moved to the slew bench, and make crossings stopped at the first missed row.
   Every crossing now runs, the table lists the rows missed, and the target fails after writing it.
