@@ -120,7 +120,14 @@ and offset benches of one corner (model/fit.py). The model bench of the CI run a
 corner on the extracted core and compares its full-scale settling at code 1111 with the
 transistors': 32.5 against 33.3 ns at tt, 59.9 against 65.6 at ss and 65.3 against 65.3 at ff
 (2.3, 8.7 and 0.0%). Its own boost ratio is 3.17 to 3.37.
-MODEL_RUN_PARAGRAPH
+`make model-fit CORNER=tt` (2026-12-23, extracted core, bench/model_fit.toml) fits the same
+figures again and meets its agreement row at 2.3%; model/parameters_tt.json is that fit. `make
+model-run` with it (doc/model_run.md, 2026-12-23) settles every count within 95.1 ns at code 0000
+and 44.5 ns at code 1111 with a settled error of at most +0.013 LSB, and its 100,000-period
+random-MAC records at 0000 and 1111 give +0.0094 LSB mean, 0.0166 LSB sigma and 0.079 LSB worst at
+both codes. The datasheet (doc/datasheet.md) was made by `make datasheet`'s generator from the CI
+run of commit 723d8e7 (whole column on the schematic core, the core's rows on the extracted core)
+and that model run.
 
 `make mismatch` and `make crossings` were not rerun on this design. doc/mismatch_results.md holds
 the booster before its redesign and doc/crossings.md the schematic core with the 3u x 2u mirror and
@@ -178,11 +185,11 @@ line of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is lis
 | `make wiring` | the drawn core through `signoff extract`, then measure/wiring.py on build/extracted/column_core.spice: the wiring capacitance of each side node, the booster's mirror node, the amplifier's tail, INN, INP and OUT and the worst of the 108 inner stack nodes, with a pass or miss for each aim of the redraw (25 fF on each side node and on the mirror node, 5 fF on every inner stack node); stops when the netlist lacks a net or a stack node, not on a missed aim | built; on the hand floorplan it reads 23.1 and 20.2 fF on the side nodes, 18.9 fF on the mirror node and at most 0.20 fF on an inner node (table above) |
 | `make test` | pytest, every configuration through `signoff run` side by side, then signoff/pending | built |
 | `make stimulus` | regenerates the column and mismatch stimulus from measure/pattern.py | built |
-| `make model-fit CORNER=tt` | slew, loop and noise benches and 8 offset seeds on the extracted core at one corner (bench/model_fit.toml), then the model's fit into model/parameters_CORNER.json; also runs the model bench on the extracted core and prints its agreement; `JOBS` as above | built, run at tt on 2026-12-23; the tt file is committed |
+| `make model-fit CORNER=tt` | slew, loop and noise benches and 8 offset seeds on the extracted core at one corner (bench/model_fit.toml), then the model's fit into model/parameters_CORNER.json; also runs the model bench on the extracted core and prints its agreement; `JOBS` as above | built, run at tt on 2026-12-23 on the present design; the tt file is committed |
 | `make model-run CORNER=tt` | the model in Icarus with model/parameters_CORNER.json: every count at every code, 100,000 random-MAC periods at 0000 and 1111, summary in doc/model_run.md with doc/model_histogram.png, records in build/model/run/ | built, run on 2026-12-23 |
 | `make slew-wired` | slew bench at tt, ss and ff (`CORNERS`) on a copy of the booster with lumped kit capacitors: `SIDE` fF on each side node, `MIRROR` fF on the mirror node, `INNER` fF on every inner stack node (25, 25 and 5 by default), the loads the drawn core must hold; outside CI | built, run on 2026-12-23 |
 | `make slew-column CORNER=tt` | the whole column (cells written, phase generator clocked, activations stepped down and up in one transfer phase) at codes 0000, 0001 and 1111 against the block slew bench | built, run on 2026-12-23 |
-| `make datasheet` | doc/datasheet.md and its plots (doc/datasheet_*.png) from the last `signoff run` of both configurations under build/signoff and the model run; `DATASHEET_SOURCE` names where those runs were made; stops when an input is missing | built, run on 2026-12-23 on the CI run of cbd7b7c |
+| `make datasheet` | doc/datasheet.md and its plots (doc/datasheet_*.png) from the last `signoff run` of both configurations under build/signoff and the model run; `DATASHEET_SOURCE` names where those runs were made; stops when an input is missing | built, run on 2026-12-23 on the CI run of 723d8e7 |
 
 A CODE that is not four binary digits stops make before anything runs. The column has no control
 logic (the code is a static pin bus), so there is no RTL and no OpenROAD flow.

@@ -24,7 +24,14 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
-CI_B_PARAGRAPH
+`bash .ci/run` on a clean clone of commit 723d8e7, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 21.2 min, of
+which `make test` took 1,259 s, with 8,127 s of user time and 38 s of system time, 136 CPU-minutes
+in all, within the 150 of the budget. Both configurations ended SIGNOFF PASS: signoff/column_core.toml
+on the extracted core, signoff/nougat_column.toml on the schematic core. The clean clone of commit
+8d9380d an hour earlier, the same but for the mismatch bench at reltol 1e-3 and a 5 ns step, took
+106 CPU-minutes and failed: 4 of the 48 mismatch samples stopped with "Timestep too small", so the
+mismatch bench went back to 1e-4 and 1 ns (doc/design_notes.md, Benches and tools).
 
 `bash .ci/run` on a clean clone of commit 000d899, with an empty HOME and CI=true, on this machine's
 8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 28.7 min, of

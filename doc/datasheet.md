@@ -59,76 +59,78 @@ Minimum and maximum are taken over all figures of a row, with the corner and cod
 
 ### Specification rows
 
-The schematic columns come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The extracted columns come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
+The whole-column columns come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 12:43 UTC (sha256 ff91a116b5f2), from the CI run of commit 723d8e7 on a clean clone (2026-12-23). The drawn-core columns come from the column_core run (extracted layout) with verdict PASS, report.json written 2026-12-23 12:37 UTC (sha256 0733e0f99d1a), from the CI run of commit 723d8e7 on a clean clone (2026-12-23).
 
-| Row | Limit | Unit | Schematic min | typ (tt) | max | Status | Extracted min | typ (tt) | max | Status |
+| Row | Limit | Unit | Whole column min | typ (tt) | max | Status | Drawn core min | typ (tt) | max | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | MAC pattern written, counted and read out: periods whose count decodes wrong, typical | at most 0 |  | 0 (tt, 0000) | 0 | 0 (tt, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | MAC pattern written, counted and read out: periods whose count decodes wrong, every corner | at most 0 |  | 0 (tt, 0000) | 0 | 0 (tt, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Worst \|count error\| over counts 0 to 16, untrimmed, systematic offset included, sampled at the end of the period | at most 0.5 | LSB | 0.0478218 (tt, 1111) | 0.0481393 | 0.0806668 (ff, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Input-referred offset of the amplifier with booster and bias, mean +/- 3 sigma, untrimmed | at least -6, at most 6 | mV | -3.17881 (tt, 0000) | 5.34099 | 5.34099 (tt, 0000) | met on the schematic | -3.90956 (tt, 0000) | 5.72936 | 5.72936 (tt, 0000) | met |
-| Full-scale settling to 0.25 LSB at code 0000 | at most 400 | ns | 90.8547 (ff, 0000) | 95.8426 | 99.5729 (ss, 0000) | met on the schematic | 89.3882 (ff, 0000) | 95.8345 | 101.259 (ss, 0000) | met |
-| Full-scale settling to 0.25 LSB at code 1111 | at most 150 | ns | 49.6467 (tt, 1111) | 49.6467 | 66.3947 (ss, 1111) | met on the schematic | 47.3301 (tt, 1111) | 47.3301 | 73.7622 (ff, 1111) | met |
+| Worst \|count error\| over counts 0 to 16, untrimmed, systematic offset included, sampled at the end of the period | at most 0.5 | LSB | 0.0324155 (ss, 1111) | 0.0336752 | 0.0463606 (ff, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Input-referred offset of the amplifier with booster and bias, mean +/- 3 sigma, untrimmed | at least -6, at most 6 | mV | -3.9768 (tt, 0000) | 5.28057 | 5.28057 (tt, 0000) | met on the schematic | -3.65592 (tt, 0000) | 4.35966 | 4.35966 (tt, 0000) | met |
+| Full-scale settling to 0.25 LSB at code 0000 | at most 400 | ns | 91.8937 (ff, 0000) | 96.5842 | 100.478 (ss, 0000) | met on the schematic | 92.4206 (ff, 0000) | 97.4973 | 101.91 (ss, 0000) | met |
+| Full-scale settling to 0.25 LSB at code 1111 | at most 150 | ns | 31.41 (tt, 1111) | 31.41 | 65.2681 (ss, 1111) | met on the schematic | 33.3001 (tt, 1111) | 33.3001 | 65.5813 (ss, 1111) | met |
 | Settled supply current at code 1111 over that at code 0000 | at most 1.1 |  | 1 (tt) | 1 | 1.00003 (ff) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Phase margin with the 1 pF load, booster idle, worst of reset and transfer phases | at least 55 | deg | 79.9416 (ff, 1111) | 86.1411 | 90.7723 (ss, 0000) | met on the schematic | 74.7495 (ff, 1111) | 80.4759 | 84.8832 (ss, 1111) | met |
-| Average power at code 1111 and 2.5 MS/s over the 17 counting periods | at most 300 | uW | 176.917 (tt, 1111) | 176.917 | 176.917 (tt, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Model against transistors on full-scale settling at code 1111 | at most 10 | % | 2.2313 (ff) | 8.21149 | 8.21149 (tt) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Slew rate over the 16 codes: worst step against the linear step (monotonic when under 100) (stretch) | at most 30 | % | 28.0445 (ss) | 45.5693 | 56.7313 (ff) | missed on the schematic (stretch) | not run | not run | not run | not run (no such row in column_core) |
-| Full-scale settling to 0.25 LSB at code 1111 (stretch) | at most 100 | ns | 49.6467 (tt, 1111) | 49.6467 | 66.3947 (ss, 1111) | met on the schematic (stretch) | 47.3301 (tt, 1111) | 47.3301 | 73.7622 (ff, 1111) | met (stretch) |
+| Phase margin with the 1 pF load, booster idle, worst of reset and transfer phases | at least 55 | deg | 79.8581 (ff, 1111) | 85.8115 | 90.4962 (ss, 0000) | met on the schematic | 78.432 (ff, 1111) | 84.3467 | 88.9526 (ss, 0000) | met |
+| Average power at code 1111 and 2.5 MS/s over the 17 counting periods | at most 300 | uW | 175.592 (tt, 1111) | 175.592 | 175.592 (tt, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Model against transistors on full-scale settling at code 1111 | at most 10 | % | 0.488375 (ff) | 2.58197 | 8.50532 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Slew rate over the 16 codes: worst step against the linear step (monotonic when under 100) (stretch) | at most 30 | % | 35.7968 (ss) | 52.7796 | 75.1565 (ff) | missed on the schematic (stretch) | not run | not run | not run | not run (no such row in column_core) |
+| Full-scale settling to 0.25 LSB at code 1111 (stretch) | at most 100 | ns | 31.41 (tt, 1111) | 31.41 | 65.2681 (ss, 1111) | met on the schematic (stretch) | 33.3001 (tt, 1111) | 33.3001 | 65.5813 (ss, 1111) | met (stretch) |
 
 ### Project rows
 
-The schematic columns come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The extracted columns come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
+The whole-column columns come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 12:43 UTC (sha256 ff91a116b5f2), from the CI run of commit 723d8e7 on a clean clone (2026-12-23). The drawn-core columns come from the column_core run (extracted layout) with verdict PASS, report.json written 2026-12-23 12:37 UTC (sha256 0733e0f99d1a), from the CI run of commit 723d8e7 on a clean clone (2026-12-23).
 
-| Row | Limit | Unit | Schematic min | typ (tt) | max | Status | Extracted min | typ (tt) | max | Status |
+| Row | Limit | Unit | Whole column min | typ (tt) | max | Status | Drawn core min | typ (tt) | max | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Settled booster current into the tail over the static tail current, mismatch samples at the fast corner | at most 5 | % | 1.38148 (ff, 1111) | no tt figure | 2.31599 (ff, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Full-scale settling to 0.25 LSB at code 0000, slow devices and capacitors at 85 C | at most 400 | ns | 110.677 (ss, 0000) | no tt figure | 110.677 (ss, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Full-scale settling to 0.25 LSB at code 1111, slow devices and capacitors at 85 C | at most 150 | ns | 74.2468 (ss, 1111) | no tt figure | 74.2468 (ss, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Settled booster current into the tail over the static tail current, mismatch samples at the fast corner | at most 5 | % | 1.58722 (ff, 1111) | no tt figure | 2.47602 (ff, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Full-scale settling to 0.25 LSB at code 0000, slow devices and capacitors at 85 C | at most 400 | ns | 111.545 (ss, 0000) | no tt figure | 111.545 (ss, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Full-scale settling to 0.25 LSB at code 1111, slow devices and capacitors at 85 C | at most 150 | ns | 71.8844 (ss, 1111) | no tt figure | 71.8844 (ss, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | Writes and AND read-backs that land wrong at sf and fs, 1.08 and 1.32 V, -20 and 85 C | at most 0 |  | 0 (tt) | 0 | 0 (tt) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Full-scale settling to 0.25 LSB at code 1111, slow devices at 1.32 V and -20 C | at most 150 | ns | 64.9249 (ss, 1111) | no tt figure | 64.9249 (ss, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Settled output of the full-scale step (count 16) against VREF + 13.5 LSB, every corner, both codes | at least -0.5, at most 0.5 | LSB | 0.0338964 (tt, 0000) | 0.0390124 | 0.0524941 (ff, 1111) | met on the schematic | -0.226963 (ff, 0000) | -0.220316 | -0.190638 (ss, 1111) | met |
-| Slew rate over the 16 codes, worse of rising and falling: every step positive and under twice the linear step | at most 100 | % | 28.0445 (ss) | 45.5693 | 56.7313 (ff) | met on the schematic | 69.9756 (ss) | 88.9191 | 90.3653 (ff) | met |
-| Slew rate at code 1111 over code 0000, worse of rising and falling (130 ns unboosted against 45 ns boosted) | at least 2.9 |  | 3.54959 (ss) | 3.70172 | 3.70172 (tt) | met on the schematic | 2.71863 (ss) | 2.93351 | 2.93351 (tt) | missed |
-| Cells' charge stepped to the booster's added current reaching half its peak, code 1111, worse of rising and falling | at most 10 | ns | 5.57078 (tt) | 5.57078 | 5.86451 (ss) | met on the schematic | 17.53 (ff) | 17.9645 | 19.4298 (ss) | missed |
-| The model's slew at code 1111 over code 0000, worse of rising and falling, fitted from the same corner's block runs | at least 2.9 |  | 3.40747 (ss) | 3.70172 | 3.70172 (tt) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
-| Worst \|count error\| at counts 0, 8 and 16 with transistor and capacitor mismatch, fixed seeds | at most 0.5 | LSB | 0.0106059 (ss, 0000) | 0.135014 | 0.174576 (ss, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Full-scale settling to 0.25 LSB at code 1111, slow devices at 1.32 V and -20 C | at most 150 | ns | 62.6007 (ss, 1111) | no tt figure | 62.6007 (ss, 1111) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Settled output of the full-scale step (count 16) against VREF + 13.5 LSB, every corner, both codes | at least -0.5, at most 0.5 | LSB | 0.0213698 (tt, 0000) | 0.025998 | 0.0294969 (ff, 1111) | met on the schematic | 0.0220838 (tt, 0000) | 0.027011 | 0.0325766 (ff, 1111) | met |
+| Slew rate over the 16 codes, worse of rising and falling: every step positive and under twice the linear step | at most 100 | % | 35.7968 (ss) | 52.7796 | 75.1565 (ff) | met on the schematic | 33.9149 (ss) | 47.0293 | 63.6022 (ff) | met |
+| Slew rate at code 1111 over code 0000, worse of rising and falling (130 ns unboosted against 45 ns boosted) | at least 2.9 |  | 3.22974 (ff) | 3.49616 | 3.49616 (tt) | met on the schematic | 3.17301 (ff) | 3.36867 | 3.36867 (tt) | met |
+| Cells' charge stepped to the booster's added current reaching half its peak, code 1111, worse of rising and falling | at most 10 | ns | 5.80896 (tt) | 5.80896 | 6.08865 (ss) | met on the schematic | 8.5933 (tt) | 8.5933 | 9.04613 (ss) | met |
+| The model's slew at code 1111 over code 0000, worse of rising and falling, fitted from the same corner's block runs | at least 2.9 |  | 3.22974 (ff) | 3.49616 | 3.49616 (tt) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Worst \|count error\| at counts 0, 8 and 16 with transistor and capacitor mismatch, fixed seeds | at most 0.5 | LSB | 0.0117178 (tt, 1111) | 0.144946 | 0.193422 (ss, 0000) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | S1 open (PHI1E fallen, PHI1E_B risen) to S2 starting to open, so the loop absorbs S1's charge | at least 1 | ns | 1.318 (ff) | 1.802 | 2.798 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | S2 open to PHI2 rising, so the offset-cap kick is never fed back through S2 | at least 1 | ns | 1.298 (ff) | 1.715 | 2.6 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | PHI2 fallen before any reset switch starts to close (non-overlap) | at least 0 | ns | 0.5 (ff) | 0.643 | 0.926 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
 | CLK fall to S2 open, at least 1 ns before the activations fall 5 ns after the CLK fall | at most 4 | ns | 1.526 (ff) | 2.087 | 3.245 (ss) | met on the schematic | not run | not run | not run | not run (no such row in column_core) |
+| Slew-recovery overshoot of the full-scale step past its settled value at code 1111 (stretch, printed), extracted core | at most 1 | LSB | not run | not run | not run | not run (no such row in nougat_column) | 8.79739e-06 (ss, 1111) | 0.199407 | 1.14297 (ff, 1111) | missed (stretch) |
+| Input-referred offset of the drawn core in unity feedback at the slow and fast corners, mean +/- 3 sigma, untrimmed | at least -6, at most 6 | mV | not run | not run | not run | not run (no such row in nougat_column) | -3.79096 (ss, 1111) | no tt figure | 4.864 (ff, 1111) | met |
 
 ### Model bench rows
 
-These rows come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
+These rows come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 12:43 UTC (sha256 ff91a116b5f2), from the CI run of commit 723d8e7 on a clean clone (2026-12-23).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Model against transistors on full-scale settling at code 1111 | at most 10 % | 8.21149 % | 6.45857 % | 2.2313 % | met on the schematic |
-| The model's slew at code 1111 over code 0000, worse of rising and falling, fitted from the same corner's block runs | at least 2.9  | 3.70172 | 3.40747 | 3.55095 | met on the schematic |
+| Model against transistors on full-scale settling at code 1111 | at most 10 % | 2.58197 % | 8.50532 % | 0.488375 % | met on the schematic |
+| The model's slew at code 1111 over code 0000, worse of rising and falling, fitted from the same corner's block runs | at least 2.9  | 3.49616 | 3.42066 | 3.22974 | met on the schematic |
 
 ### Model sweep
 
-Worst final error and slowest settling over counts 0 to 16 at each code, from the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 05:01 UTC.
+Worst final error and slowest settling over counts 0 to 16 at each code, from the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 12:22 UTC.
 
 | Code | Worst final error (LSB) | at count | Slowest settling (ns) | at count |
 |---|---|---|---|---|
-| 0000 | -0.25014 | 16 | 95.04 | 16 |
-| 0001 | -0.24995 | 16 | 88.66 | 16 |
-| 0010 | -0.25071 | 16 | 82.65 | 16 |
-| 0011 | -0.25041 | 16 | 78.13 | 16 |
-| 0100 | -0.2502 | 16 | 74.46 | 16 |
-| 0101 | -0.25006 | 16 | 70.21 | 16 |
-| 0110 | -0.25051 | 16 | 66.25 | 16 |
-| 0111 | -0.25069 | 16 | 61.42 | 16 |
-| 1000 | -0.25054 | 16 | 57.21 | 16 |
-| 1001 | -0.2504 | 16 | 52.92 | 16 |
-| 1010 | -0.25059 | 16 | 49.93 | 16 |
-| 1011 | -0.25014 | 16 | 45.63 | 16 |
-| 1100 | -0.25008 | 16 | 43.29 | 0 |
-| 1101 | -0.251 | 16 | 42.21 | 0 |
-| 1110 | -0.25134 | 16 | 43.68 | 0 |
-| 1111 | -0.25081 | 16 | 48.46 | 16 |
+| 0000 | 0.0113 | 0 | 95.12 | 16 |
+| 0001 | 0.01091 | 3 | 88.61 | 16 |
+| 0010 | 0.01064 | 2 | 82.71 | 16 |
+| 0011 | 0.01176 | 1 | 78.91 | 16 |
+| 0100 | 0.0118 | 0 | 76.27 | 16 |
+| 0101 | 0.01039 | 5 | 72.34 | 16 |
+| 0110 | 0.01155 | 0 | 70.48 | 16 |
+| 0111 | 0.01152 | 0 | 67.26 | 16 |
+| 1000 | 0.01245 | 0 | 65.05 | 16 |
+| 1001 | 0.01094 | 3 | 61.87 | 16 |
+| 1010 | 0.01125 | 0 | 59.21 | 16 |
+| 1011 | 0.0112 | 0 | 54.67 | 16 |
+| 1100 | 0.01165 | 0 | 51.04 | 16 |
+| 1101 | 0.01295 | 0 | 43.09 | 5 |
+| 1110 | 0.01125 | 0 | 44.35 | 5 |
+| 1111 | 0.01077 | 2 | 44.47 | 5 |
 
 ## Plots
 
@@ -136,34 +138,34 @@ Worst final error and slowest settling over counts 0 to 16 at each code, from th
 
 ![Full-scale settling](datasheet_settling.png)
 
-Full-scale step (count 16) at tt over the first 200 ns after the CLK fall. The solid trace is the extracted core inside the schematic column, from the settle bench of the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The dashed trace is the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 05:01 UTC. The lower plots give the output relative to the settled transistor level in LSB, with the 0.25 LSB band and the settling time measured by the settle bench.
+Full-scale step (count 16) at tt over the first 200 ns after the CLK fall. The solid trace is the extracted core inside the schematic column, from the settle bench of the column_core run (extracted layout) with verdict PASS, report.json written 2026-12-23 12:37 UTC (sha256 0733e0f99d1a), from the CI run of commit 723d8e7 on a clean clone (2026-12-23). The dashed trace is the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 12:22 UTC. The lower plots give the output relative to the settled transistor level in LSB, with the 0.25 LSB band and the settling time measured by the settle bench.
 
 ### Slew rate against code
 
 ![Slew rate against code](datasheet_slew.png)
 
-Slew rate of the output against the booster code at tt, ss and ff, from the slew bench. Rising steps are solid and falling steps dashed. The schematic plots come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The extracted layout plots come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
+Slew rate of the output against the booster code at tt, ss and ff, from the slew bench. Rising steps are solid and falling steps dashed. The schematic plots come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 12:43 UTC (sha256 ff91a116b5f2), from the CI run of commit 723d8e7 on a clean clone (2026-12-23). The extracted layout plots come from the column_core run (extracted layout) with verdict PASS, report.json written 2026-12-23 12:37 UTC (sha256 0733e0f99d1a), from the CI run of commit 723d8e7 on a clean clone (2026-12-23).
 
 ### Count error against count
 
 ![Count error against count](datasheet_count_error.png)
 
-Output error against the count at tt, ss and ff, with one point for each period of the written MAC pattern (column bench). The figures come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
+Output error against the count at tt, ss and ff, with one point for each period of the written MAC pattern (column bench). The figures come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 12:43 UTC (sha256 ff91a116b5f2), from the CI run of commit 723d8e7 on a clean clone (2026-12-23).
 
 ### Offset
 
 ![Offset](datasheet_offset.png)
 
-Input-referred offset at tt with mismatch, one seed for each sample, at both codes (offset bench). The dashed lines mark the limit of +/-6 mV. The schematic plots come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 04:59 UTC (sha256 8cece7ec0a50), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23). The extracted layout plots come from the column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23).
+Input-referred offset at tt with mismatch, one seed for each sample, at both codes (offset bench). The dashed lines mark the limit of +/-6 mV. The schematic plots come from the nougat_column run (schematic) with verdict PASS, report.json written 2026-12-23 12:43 UTC (sha256 ff91a116b5f2), from the CI run of commit 723d8e7 on a clean clone (2026-12-23). The extracted layout plots come from the column_core run (extracted layout) with verdict PASS, report.json written 2026-12-23 12:37 UTC (sha256 0733e0f99d1a), from the CI run of commit 723d8e7 on a clean clone (2026-12-23).
 
 ### Random-MAC error (model)
 
 ![Random-MAC error (model)](datasheet_model_histogram.png)
 
-Error of random MAC periods from the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 05:01 UTC. At code 0000 the mean is -0.01796 LSB, sigma 0.03725 LSB and worst 0.1904 LSB. At code 1111 the mean is -0.01796 LSB, sigma 0.03725 LSB and worst 0.1904 LSB.
+Error of random MAC periods from the model run of model/nougat_column.sv at tt with parameters model/parameters_tt.json (made from slew build/model/fit/tt/spec/slew/tt_code_15.0, loop build/model/fit/tt/spec/loop/tt_code_15.0, offset ['build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_1', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_2', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_3', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_4', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_5', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_6', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_7', 'build/model/fit/tt/offset/spec/offset/tt_code_15.0_sample_8'], noise build/model/fit/tt/spec/noise/tt_code_15.0), 100000 periods and seed 1, summary.json written 2026-12-23 12:22 UTC. At code 0000 the mean is 0.009402 LSB, sigma 0.01655 LSB and worst 0.07885 LSB. At code 1111 the mean is 0.009401 LSB, sigma 0.01655 LSB and worst 0.07885 LSB.
 
 ### Layout of the core
 
 ![column_core layout](column_core_layout.png)
 
-The drawn column_core, pictured by layout/picture.py (doc/column_core_layout.png). The column_core run (extracted layout) with verdict OPEN, report.json written 2026-12-23 04:47 UTC (sha256 ded93568688b), from the CI run of commit cbd7b7c (a clean clone through .ci/run, 2026-12-23) reports DRC pass (no violation) and LVS pass (196 devices and 12 ports match).
+The drawn column_core, pictured by layout/picture.py (doc/column_core_layout.png). The column_core run (extracted layout) with verdict PASS, report.json written 2026-12-23 12:37 UTC (sha256 0733e0f99d1a), from the CI run of commit 723d8e7 on a clean clone (2026-12-23) reports DRC pass (no violation) and LVS pass (196 devices and 12 ports match).
