@@ -127,28 +127,67 @@ def test_unterminated_core_fails():
         wiring.figures(known().replace(".ends column_core", ""), units=2)
 
 
-def test_channel_layout_from_the_command_line():
-    # the extraction of the channel-routed drawing, whose stacks Magic leaves mostly unlabelled
-    done = run(CASES / "wiring_channel_layout.spice")
+def full_core():
+    """A column_core of the full 36 units with unlabelled inner nodes, as Magic leaves most of them.
+
+    Even units hang from a p-side leg and are gated by sidep, odd ones from an n-side leg and siden.
+    Every inner node carries 0.1 fF to VSS except inner2 of unit 29, which carries 0.7 fF.
+    """
+    lines = [".subckt column_core IREF INP INN OUT CODE0 CODE1 CODE2 CODE3 VDD_TAIL VDD_BOOST VDD VSS"]
+    for unit in range(36):
+        side = "xbooster_sidep" if unit % 2 == 0 else "xbooster_siden"
+        nodes = [f"xbooster_leg{'p' if unit % 2 == 0 else 'n'}{unit // 2}"]
+        nodes += [f"net_{unit}_{place}_n43_14" for place in (1, 2, 3)] + ["VSS"]
+        for place in range(4):
+            lines.append(f"X{unit}_{place} {nodes[place]} {side} {nodes[place + 1]} VSS sg13_lv_nmos w=0.2u l=0.13u")
+        for place in (1, 2, 3):
+            value = "0.7f" if (unit, place) == (29, 2) else "0.1f"
+            lines.append(f"Cw{unit}_{place} {nodes[place]} VSS {value}")
+    lines += [
+        "Xmirror xbooster_mirror xbooster_mirror VDD VDD sg13_lv_pmos w=2u l=0.25u",
+        "Cs0 xbooster_sidep VSS 20f",
+        "Cs1 xbooster_siden VSS 26f",
+        "Cs2 xbooster_sidep xbooster_siden 4f",
+        "Cs3 xbooster_mirror VSS 24f",
+        "Cs4 tail VSS 11f",
+        "Cs5 INN VSS 21f",
+        "Cs6 INP VSS 22f",
+        "Cs7 OUT VSS 20.5f",
+        ".ends column_core",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def test_full_core_from_the_command_line(tmp_path):
+    path = tmp_path / "column_core.spice"
+    path.write_text(full_core())
+    done = run(path)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     assert lines[:10] == [
-        "sidep_fF = 89.49",
-        "siden_fF = 80.46",
-        "mirror_fF = 103.16",
-        "tail_fF = 47.08",
-        "inn_fF = 48.15",
-        "inp_fF = 52.35",
-        "out_fF = 126.41",
-        "inner_worst_fF = 0.41",
-        "inner_worst_node = net_118_26_n43_14 (inner1 of a unit on xbooster_legn3)",
+        "sidep_fF = 24.00",
+        "siden_fF = 30.00",
+        "mirror_fF = 24.00",
+        "tail_fF = 11.00",
+        "inn_fF = 21.00",
+        "inp_fF = 22.00",
+        "out_fF = 20.50",
+        "inner_worst_fF = 0.70",
+        "inner_worst_node = net_29_2_n43_14 (inner2 of a unit on xbooster_legn14)",
         "inner_nodes = 108",
     ]
     assert lines[10:] == [
         "side nodes at most 25 fF: miss",
-        "mirror node at most 25 fF: miss",
+        "mirror node at most 25 fF: pass",
         "inner stack nodes at most 5 fF: pass",
     ]
+
+
+def test_full_core_with_sides_swapped_from_the_command_line(tmp_path):
+    path = tmp_path / "column_core.spice"
+    path.write_text(full_core().replace("Cs1 xbooster_siden", "Cs1 xbooster_sidep").replace("Cs0 xbooster_sidep", "Cs0 xbooster_siden"))
+    lines = run(path).stdout.splitlines()
+    assert lines[:2] == ["sidep_fF = 30.00", "siden_fF = 24.00"]
 
 
 def test_too_few_units_fail_from_the_command_line():

@@ -145,7 +145,9 @@ strips, its sinks as four strips of eight 2.44 um fingers in common centroid, an
 copy beside the array. The amplifier holds a common-centroid input pair with dummies, the
 first-stage mirror and its cascodes ABBA with dummies, and Cc and Rz beside FIRST and OUT. DRC is
 clean in the kit's KLayout deck and LVS matches. The wiring of the sensitive nets, read by
-`make wiring` from the extracted netlist against the general router's drawing that it replaced:
+`make wiring` from the extracted netlist (extracted layout), against the general router's drawing
+that it replaced (the same measure on the netlist that `signoff extract signoff/column_core.toml`
+gives at commit 4e5ee34):
 
 | Net | Aim | Hand floorplan | General router |
 |---|---|---|---|

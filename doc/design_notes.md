@@ -403,10 +403,10 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
 - **A general router on the booster's nodes.** The script that placed rows of unit fingers and
   packed every net into channel tracks drew the core in 14,924 um2 (later 19,259 um2) and left the
   most sensitive nets the longest: 89.5 and 80.5 fF on the booster's side nodes, 103.2 fF on its
-  mirror node, 47.1 fF on the amplifier's tail and 48.2 fF on INN (make wiring on that netlist,
-  kept as tests/cases/wiring_channel_layout.spice). layout/column_core.tcl is now a hand floorplan:
-  bias bottom left, booster bottom right, amplifier across the top, each group at chosen
-  coordinates with its routes written out. The same measure reads 20 to 23 fF on the side nodes,
+  mirror node, 47.1 fF on the amplifier's tail and 48.2 fF on INN (measure.wiring on the
+  netlist that signoff extract signoff/column_core.toml gives for commit 4e5ee34, extracted
+  layout). layout/column_core.tcl is now a hand floorplan: bias bottom left, booster bottom
+  right, amplifier across the top, each group at chosen coordinates with its routes written out. The same measure reads 20 to 23 fF on the side nodes,
   19 fF on the mirror node, 11 fF on the tail, 21 fF on INN and at most 0.2 fF on an inner stack
   node; the core is 5,556 um2.
 - **Full-scale error from INN to OUT.** The extracted core read -0.19 to -0.23 LSB of full-scale
