@@ -394,9 +394,11 @@ named in doc/design_notes.md.
      - serious
      - First-stage mirror at W/L 1 (2.5u x 2.5u) and a 12u driver, which brings FIRST nearer
        MIRROR: -3.66 to +4.36 mV at tt, and at most 4.86 mV at ss and ff with every leg switch
-       closed (extracted). The overshoot at ff and code 1111 rose to 1.14 LSB, over its 1 LSB
-       stretch row, with that step settled in 65 ns.
-     - rows offset and offset_corners (signoff/column_core.toml), offset (signoff/nougat_column.toml).
+       closed (extracted). At the six crossings, 3.64 to 4.28 mV of mean +/- 3 sigma with 8 seeds
+       (make crossings, extracted, 2026-12-23). The overshoot at ff and code 1111 rose to 1.14 LSB,
+       over its 1 LSB stretch row, with that step settled in 65 ns.
+     - rows offset and offset_corners (signoff/column_core.toml), offset (signoff/nougat_column.toml);
+       make crossings (doc/crossings.md).
    * - R19
      - The whole column's rows ran the schematic core, because the old extracted core ran about four
        times slower than its schematic.

@@ -107,8 +107,9 @@ Figures come from transistor-level ngspice runs of block test decks, at the corn
 - **Offset at the crossings.** With 8 seeds a crossing, mean +/- 3 sigma of the offset reaches 6.3
   to 7.7 mV at all six crossings (make crossings, 2026-12-22, schematic core), against the 6 mV that
   the specification states at tt (4.9 mV with 20 seeds there). The 4.5u x 3u mirror above brought it
-  to 3.2 to 4.5 mV in the same run, but was taken back for the rising steps. Not mended; listed in
-  signoff/pending.
+  to 3.2 to 4.5 mV in the same run, but was taken back for the rising steps. Mended with the hand
+  floorplan's 2.5u x 2.5u mirror and 12u driver: make crossings on the extracted core (2026-12-23)
+  reads 3.64 to 4.28 mV at the six crossings.
 
 - **Larger first-stage mirror brought the overshoot back.** With the booster redesigned, the
   mirror pair went to 4.5u x 3u again for the offset, and the offset bench gave -2.25 to +4.46 mV
@@ -292,7 +293,9 @@ node and 5 fF on every inner stack node, the loads that the compact layout is to
   rising step in 1 of 20 seeds (106.9% of the linear step) against 13 of 20 (worst 211%) before the
   redesign; the falling steps stay under 69% and the boost ratio is 3.48 to 3.95. The rising curve
   is still concave near the ceiling, so a few percent of spread at the top codes can still reverse
-  a step.
+  a step. On the hand floorplan's extracted core, make mismatch (2026-12-23, 20 seeds at tt) keeps
+  every step under twice the linear step (worst 94.6% rising, 92.5% falling; boost ratio 3.12 to
+  3.51), around a worse step of 47.0% without mismatch at tt (CI run of commit 000d899).
 - **Wire loads the layout must hold.** `make slew-wired` (2026-12-23, schematic core with lumped
   kit capacitors in a copy of the booster, outside CI) gives, with 25 fF on each side node and on
   the mirror node and 5 fF on every inner stack node, a boost ratio of 3.52, 3.34 and 3.42, rising
