@@ -24,6 +24,13 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
+`bash .ci/run` on a clean clone of commit d8011d0, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 22.0 min, of
+which `make test` took 1,300 s, with 8,439 s of user time and 40 s of system time, 141 CPU-minutes
+in all, within the 150 of the budget. Both configurations ended SIGNOFF PASS: signoff/column_core.toml
+on the extracted core, signoff/nougat_column.toml on the schematic core. The benches and circuits
+are those of commit 723d8e7 below; the commits between change tests, docs and signoff/pending.
+
 `bash .ci/run` on a clean clone of commit 723d8e7, with an empty HOME and CI=true, on this machine's
 8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 21.2 min, of
 which `make test` took 1,259 s, with 8,127 s of user time and 38 s of system time, 136 CPU-minutes
