@@ -189,11 +189,11 @@ class Run:
         self.report, self.verdict = report, report["verdict"]
         self.time = file_time(self.folder / "report.json")
         self.digest = hashlib.sha256((self.folder / "report.json").read_bytes()).hexdigest()[:12]
-        self.netlist = CONFIGS[name]
+        self.netlists = CONFIGS[name]
         specs, self.corners, self.view = load_config(root, name)
         self.specs = {spec["name"]: (spec, group) for spec, group in specs}
         self.model_rows = [row for row, (spec, _) in self.specs.items() if spec["figure"].startswith("model.")]
-        self.values = read_values_csv(self.folder / "spec" / "values.csv", self.netlist, self.model_rows)
+        self.values = read_values_csv(self.folder / "spec" / "values.csv", self.netlists, self.model_rows)
         self.table = read_table(self.folder / "spec" / "table.md")
         abouts = {spec["about"] for spec, _ in specs}
         for about in self.table:

@@ -158,10 +158,14 @@ def full_core():
     return "\n".join(lines) + "\n"
 
 
-def test_full_core_from_the_command_line(tmp_path):
+def run_text(tmp_path, text):
     path = tmp_path / "column_core.spice"
-    path.write_text(full_core())
-    done = run(path)
+    path.write_text(text)
+    return run(path)
+
+
+def test_full_core_from_the_command_line(tmp_path):
+    done = run_text(tmp_path, full_core())
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     assert lines[:10] == [
@@ -184,9 +188,8 @@ def test_full_core_from_the_command_line(tmp_path):
 
 
 def test_full_core_with_sides_swapped_from_the_command_line(tmp_path):
-    path = tmp_path / "column_core.spice"
-    path.write_text(full_core().replace("Cs1 xbooster_siden", "Cs1 xbooster_sidep").replace("Cs0 xbooster_sidep", "Cs0 xbooster_siden"))
-    lines = run(path).stdout.splitlines()
+    text = full_core().replace("Cs1 xbooster_siden", "Cs1 xbooster_sidep").replace("Cs0 xbooster_sidep", "Cs0 xbooster_siden")
+    lines = run_text(tmp_path, text).stdout.splitlines()
     assert lines[:2] == ["sidep_fF = 30.00", "siden_fF = 24.00"]
 
 
