@@ -24,6 +24,14 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
+`bash .ci/run` on a clean clone of commit bbbdb4d, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 23.2 min, of
+which `make test` took 1,377 s, with 8,951 s of user time and 43 s of system time, 149.9
+CPU-minutes in all, within the 150 of the budget by 0.1 CPU-minute. Both configurations ended
+SIGNOFF PASS. Its benches and circuits are those of commit d8011d0 below, which took 141
+CPU-minutes an hour earlier, so two runs of the same CI differ by about 6%, and the budget has no
+margin left for a longer bench.
+
 `bash .ci/run` on a clean clone of commit d8011d0, with an empty HOME and CI=true, on this machine's
 8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 22.0 min, of
 which `make test` took 1,300 s, with 8,439 s of user time and 40 s of system time, 141 CPU-minutes
