@@ -40,7 +40,10 @@ COUNT_ROW = re.compile(r"^\s*(\d+)\s+(\d+)\s+([-+]?\d*\.?\d+)\s+([-+]?\d*\.?\d+)
 PINS = [  # port name pattern, direction, function
     (r"WL\d+", "input", "Word line of one cell, high to write D into its latch"),
     (r"D", "input", "Write data, shared by the sixteen cells"),
-    (r"X\d+", "input", "Activation of one cell. It rises in the reset phase and falls 5 ns after the CLK fall. "
+    (r"X\d+", "input", "Activation of one cell. It rises 20 ns after the CLK rise, or 100 ns after it in a period "
+                       "that writes weights, as in the benches, and falls 5 ns after the CLK fall. An activation "
+                       "that rises shortly before the CLK fall leaves part of its charge on the column line, and "
+                       "the count fails at slow devices and 85 C. "
                        "A cell whose weight and activation are both 1 adds one LSB to OUT."),
     (r"CLK", "input", "Clock. High is the reset phase, and the fall starts the transfer phase."),
     (r"CODE\d", "input", "Slew-booster code, a static bus with CODE3 as the MSB. 0000 gives 1 MS/s and 1111 "

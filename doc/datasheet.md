@@ -30,7 +30,7 @@ Ports of the nougat_column subcircuit in spice/nougat_column.spice.
 |---|---|---|
 | WL0 to WL15 | input | Word line of one cell, high to write D into its latch |
 | D | input | Write data, shared by the sixteen cells |
-| X0 to X15 | input | Activation of one cell. It rises in the reset phase and falls 5 ns after the CLK fall. A cell whose weight and activation are both 1 adds one LSB to OUT. |
+| X0 to X15 | input | Activation of one cell. It rises 20 ns after the CLK rise, or 100 ns after it in a period that writes weights, as in the benches, and falls 5 ns after the CLK fall. An activation that rises shortly before the CLK fall leaves part of its charge on the column line, and the count fails at slow devices and 85 C. A cell whose weight and activation are both 1 adds one LSB to OUT. |
 | CLK | input | Clock. High is the reset phase, and the fall starts the transfer phase. |
 | CODE0 to CODE3 | input | Slew-booster code, a static bus with CODE3 as the MSB. 0000 gives 1 MS/s and 1111 gives 2.5 MS/s. |
 | IREF | input | Bias reference current, 5 uA into the pin |
