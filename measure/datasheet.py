@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from measure.column import STEPS  # noqa: E402
+from measure import pattern  # noqa: E402
 from measure.log import MeasureError, need, read_values  # noqa: E402
 from measure.wave import read_real  # noqa: E402
 
@@ -40,8 +41,9 @@ COUNT_ROW = re.compile(r"^\s*(\d+)\s+(\d+)\s+([-+]?\d*\.?\d+)\s+([-+]?\d*\.?\d+)
 PINS = [  # port name pattern, direction, function
     (r"WL\d+", "input", "Word line of one cell, high to write D into its latch"),
     (r"D", "input", "Write data, shared by the sixteen cells"),
-    (r"X\d+", "input", "Activation of one cell. It rises 20 ns after the CLK rise, or 100 ns after it in a period "
-                       "that writes weights, as in the benches, and falls 5 ns after the CLK fall. An activation "
+    (r"X\d+", "input", f"Activation of one cell. It rises {pattern.RISE} ns after the CLK rise, or "
+                       f"{pattern.RISE_AFTER_WRITE} ns after it in a period that writes weights, as in the benches, "
+                       f"and falls {pattern.FALL_AFTER_CLOCK_FALL} ns after the CLK fall. An activation "
                        "that rises shortly before the CLK fall leaves part of its charge on the column line, and "
                        "the count fails at slow devices and 85 C. "
                        "A cell whose weight and activation are both 1 adds one LSB to OUT."),
