@@ -30,9 +30,9 @@ which `make test` took 1,495 s, with 9,712 s of user time and 46 s of system tim
 in all, over the 150 of the budget by 12.6 CPU-minutes. Both configurations ended SIGNOFF PASS. Its
 circuits and the benches that CI runs are those of commit 723d8e7; the commits since change the
 datasheet's generator and text, tests, docs, an outside-CI bench and signoff/pending. Four
-clean-clone runs of these same benches took 136, 141, 149.9 and 162.6 CPU-minutes, so the spread
-from run to run is about 20%, and the budget needs CI's time cut by at least that much before it
-holds. That is listed in signoff/pending (ci_time).
+clean-clone runs of these same benches took 136, 141, 149.9 and 162.6 CPU-minutes: the slowest needs
+8% of its time taken out to come within 150, and the slowest run is 20% over the fastest, so the
+budget holds only with a larger cut than 8%. That is listed in signoff/pending (ci_time).
 
 `bash .ci/run` on a clean clone of commit bbbdb4d, with an empty HOME and CI=true, on this machine's
 8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 23.2 min, of
