@@ -24,15 +24,24 @@ extracted one (signoff/column_core.toml).
 
 ## Whole CI
 
+`bash .ci/run` on a clean clone of commit bb5be9d, with an empty HOME and CI=true, on this machine's
+8 cores with nothing else running (2026-12-24), under `/usr/bin/time -v`: exit 0 in 27.8 min, of
+which `make test` took 1,647 s, with 10,781 s of user time and 50 s of system time, 180.5
+CPU-minutes in all, over the 150 of the budget by 30.5 CPU-minutes. Both configurations ended
+SIGNOFF PASS. Its circuits and the benches that CI runs are those of commit 723d8e7, as in the run
+of 60eb133 below; bb5be9d adds the locked limits of the drawn compute_cell and feedback_network,
+which no configuration includes yet. Five clean-clone runs of these same benches took 136, 141,
+149.9, 162.6 and 180.5 CPU-minutes, the later ones higher: the slowest needs 17% of its time taken
+out to come within 150, and it is 33% over the fastest, so the budget holds only with a larger cut
+than 17%. That is listed in signoff/pending (ci_time).
+
 `bash .ci/run` on a clean clone of commit 60eb133, with an empty HOME and CI=true, on this machine's
 8 cores with nothing else running (2026-12-24), under `/usr/bin/time -v`: exit 0 in 25.2 min, of
 which `make test` took 1,495 s, with 9,712 s of user time and 46 s of system time, 162.6 CPU-minutes
 in all, over the 150 of the budget by 12.6 CPU-minutes. Both configurations ended SIGNOFF PASS. Its
 circuits and the benches that CI runs are those of commit 723d8e7; the commits since change the
 datasheet's generator and text, tests, docs, an outside-CI bench and signoff/pending. Four
-clean-clone runs of these same benches took 136, 141, 149.9 and 162.6 CPU-minutes: the slowest needs
-8% of its time taken out to come within 150, and the slowest run is 20% over the fastest, so the
-budget holds only with a larger cut than 8%. That is listed in signoff/pending (ci_time).
+clean-clone runs of these same benches took 136, 141, 149.9 and 162.6 CPU-minutes.
 
 `bash .ci/run` on a clean clone of commit bbbdb4d, with an empty HOME and CI=true, on this machine's
 8 cores with nothing else running (2026-12-23), under `/usr/bin/time -v`: exit 0 in 23.2 min, of
